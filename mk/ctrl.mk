@@ -1,0 +1,27 @@
+# fusret_ctrl build
+
+CTRL_DIR := build/ctrl
+CTRL_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_LIBERTY := $(CTRL_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CTRL_KIT_SPICE := $(CTRL_KIT)/spice/sg13g2_stdcell.spice
+
+.PHONY: ctrl ctrl-test
+
+ctrl: $(CTRL_DIR)/fusret_ctrl.v $(CTRL_DIR)/fusret_ctrl.sp
+
+# Synthesise to kit cells
+$(CTRL_DIR)/fusret_ctrl.v: rtl/fusret_ctrl.sv scripts/synth_ctrl.tcl
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(CTRL_DIR)
+	TMPDIR=/tmp CTRL_LIBERTY=$(CTRL_LIBERTY) CTRL_SOURCE=rtl/fusret_ctrl.sv CTRL_NETLIST=$@.tmp \
+	  yosys -q -l $(CTRL_DIR)/synth.log -c scripts/synth_ctrl.tcl
+	mv $@.tmp $@
+
+# Type out the SPICE subcircuit
+$(CTRL_DIR)/fusret_ctrl.sp: $(CTRL_DIR)/fusret_ctrl.v scripts/verilog_to_spice.py
+	python3 scripts/verilog_to_spice.py $< --kit $(CTRL_KIT_SPICE) -o $@.tmp
+	mv $@.tmp $@
+
+# Run the converter and Icarus tests
+ctrl-test:
+	python3 -m pytest -q tests/test_verilog_to_spice.py tests/test_ctrl_rtl.py
