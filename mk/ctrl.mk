@@ -1,5 +1,6 @@
 # fusret_ctrl build
 
+PYTHON ?= python3
 CTRL_DIR := build/ctrl
 CTRL_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_LIBERTY := $(CTRL_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -19,9 +20,9 @@ $(CTRL_DIR)/fusret_ctrl.v: rtl/fusret_ctrl.sv scripts/synth_ctrl.tcl
 
 # Type out the SPICE subcircuit
 $(CTRL_DIR)/fusret_ctrl.sp: $(CTRL_DIR)/fusret_ctrl.v scripts/verilog_to_spice.py
-	python3 scripts/verilog_to_spice.py $< --kit $(CTRL_KIT_SPICE) -o $@.tmp
+	$(PYTHON) scripts/verilog_to_spice.py $< --kit $(CTRL_KIT_SPICE) -o $@.tmp
 	mv $@.tmp $@
 
 # Run the converter and Icarus tests
 ctrl-test:
-	python3 -m pytest -q tests/test_verilog_to_spice.py tests/test_ctrl_rtl.py
+	$(PYTHON) -m pytest -q tests/test_verilog_to_spice.py tests/test_ctrl_rtl.py

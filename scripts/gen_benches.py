@@ -14,15 +14,19 @@ def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width))
 
 
-def cell_ic(column, states, rail):
-    """.ic lines that set every cell of one column; states[word] is 1 for q high."""
+def cell_ic(column, states, rail, card=".ic"):
+    """Lines that set every cell of one column; states[word] is 1 for q high."""
     lines = []
     items = []
     for word, one in enumerate(states):
         node = f"xcol{column}.xcell{word}"
-        items.append(f"v({node}.q)={{{one}*{rail}}} v({node}.qb)={{{1 - one}*{rail}}}")
+        if card == ".nodeset":
+            # .nodeset takes numbers only; a guess at the nominal supply is enough
+            items.append(f"v({node}.q)={one * 1.2:g} v({node}.qb)={(1 - one) * 1.2:g}")
+        else:
+            items.append(f"v({node}.q)={{{one}*{rail}}} v({node}.qb)={{{1 - one}*{rail}}}")
     for start in range(0, len(items), 4):
-        lines.append(".ic " + " ".join(items[start:start + 4]))
+        lines.append(f"{card} " + " ".join(items[start:start + 4]))
     return lines
 
 
@@ -57,7 +61,7 @@ def bitline():
         "Vbench vbench 0 {vdd}",
         "",
         "* access start, address 0, read",
-        *driver("clk_acc", "PWL(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)"),
+        *driver("clk_acc", "PWL(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)"),
         *driver("a0", "0"), *driver("a1", "0"), *driver("a2", "0"), *driver("a3", "0"),
         *driver("wr", "0"),
         *driver("iso", "0"),
@@ -77,10 +81,13 @@ def bitline():
     ]
     for net in [f"wl{r}" for r in range(WORDS)] + ["pre_n", "se", "wr_en", "iso"]:
         lines.append(f"Cwire_{net} {net} 0 {ROW_WIRE_FF}f")
-    lines += ["", "* stored pattern"]
+    # Start from set node voltages (uic) rather than an operating point, which stepped
+    # through 256 forced latches for longer than the transient itself.
+    lines += ["", "* stored pattern, precharged bitlines"]
     lines += cell_ic(0, states_bit0, "vdd")
     for bit in range(1, BITS):
         lines += cell_ic(bit, [word % 2 for word in range(WORDS)], "vdd")
+    lines.append(".ic " + " ".join(f"v(xcol{bit}.bl)={{vdd}} v(xcol{bit}.blb)={{vdd}}" for bit in range(BITS)))
     lines += [
         "",
         ".option klu method=gear",
@@ -88,19 +95,19 @@ def bitline():
         ".control",
         "set num_threads=1",
         "save v(vddp) v(se) v(wl0) v(wl_en) v(xcol0.bl) v(xcol0.blb) v(q0) v(pre_n)",
-        "tran 10p 8n",
+        "tran 10p 3.5n uic",
         "",
         "* differential at sense enable, bit 0 reading 0",
-        "meas tran vddp_level find v(vddp) at=1n",
+        "meas tran vddp_level find v(vddp) at=0.1n",
         "let half = vddp_level / 2",
-        "meas tran t_se when v(se)=$&half rise=1",
-        "meas tran t_wl when v(wl0)=$&half rise=1",
-        "meas tran bl_at_se find v(xcol0.bl) when v(se)=$&half rise=1",
-        "meas tran blb_at_se find v(xcol0.blb) when v(se)=$&half rise=1",
-        "meas tran q_end find v(q0) at=7.5n",
+        "meas tran t_se when v(se)=$&half rise=1 td=1n",
+        "meas tran t_wl when v(wl0)=$&half rise=1 td=1n",
+        "meas tran bl_at_se find v(xcol0.bl) when v(se)=$&half rise=1 td=1n",
+        "meas tran blb_at_se find v(xcol0.blb) when v(se)=$&half rise=1 td=1n",
+        "meas tran q_end find v(q0) at=3.4n",
         "let diff = (blb_at_se - bl_at_se) * 1000",
         "let wl_to_se = (t_se - t_wl) * 1e9",
-        "let clk_to_wl = (t_wl - 2.05e-9) * 1e9",
+        "let clk_to_wl = (t_wl - 1.05e-9) * 1e9",
         "echo \"diff_mv = $&diff\"",
         "echo \"wl_to_se_ns = $&wl_to_se\"",
         "echo \"clk_to_wl_ns = $&clk_to_wl\"",

@@ -136,7 +136,7 @@ def main():
     for start in range(0, len(cell_nodes), 8):
         lines.append("save " + " ".join(cell_nodes[start:start + 8]))
     lines += [
-        f"tran {MAX_STEP_PS}p {seq.stop_time():.1f}n 0 {MAX_STEP_PS}p uic",
+        f"tran {MAX_STEP_PS}p {seq.stop_time():.1f}n uic",
         "",
         "* cell nodes before the first read of each wake",
         "echo \"check edge bit word volts\" > cells.txt",

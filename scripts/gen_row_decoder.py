@@ -133,8 +133,8 @@ def bench():
             address_events[bit].append((start + 0.1, word >> bit & 1))
         iso_events.append((start + 0.1, iso))
         if enable:
-            enable_events.append((start + 0.8, 1))
-            enable_events.append((start + 1.5, 0))
+            enable_events.append((start + 0.7, 1))
+            enable_events.append((start + 1.2, 0))
     stop = len(STEPS) * PERIOD
     words = " ".join(str(word) for word, _, _ in STEPS)
     expected = [int(enable and not iso) for _, enable, iso in STEPS]

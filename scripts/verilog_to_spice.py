@@ -112,13 +112,13 @@ def parse_module(text, top):
     """Return the port list, declared nets and cell instances of one module."""
     parser = Parser(tokenize(strip_comments(text)))
     while parser.peek() is not None:
-        if parser.take()[1] != "module":
-            continue
+        parser.take("module")
         name = parser.take_name()
         if top is None or name == top:
             return name, parse_body(parser)
         while parser.peek() not in (None, "endmodule"):
             parser.take()
+        parser.take("endmodule")
     raise NetlistError(f"module {top} not found" if top else "no module found")
 
 

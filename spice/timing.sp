@@ -39,15 +39,19 @@ Xin1 clk_acc start_n vddp vss timing_inv wn=0.6u wp=1.2u
 Xin2 start_n start vddp vss timing_inv wn=1.2u wp=2.4u
 Xwr1 wr wr_b vddp vss timing_inv
 
-* decode wait: word line after the address settles
-Xd1 start d1 vddp vss timing_pair
-Xd2 d1 tap1 vddp vss timing_pair
+* decode wait, one pair
+* The registered address settles and predecodes within about 0.3 ns of
+* clk_acc, so the word-line enable follows one pair later.
+Xd1 start tap1 vddp vss timing_pair
 
-* bitline development: se placement
-Xd3 tap1 d3 vddp vss timing_pair
-Xd4 d3 tap2 vddp vss timing_pair
+* bitline development, one pair
+* The cell discharges about 20 fF of bitline at 40 to 60 uA, so one pair
+* after the word line gives several hundred millivolts at every corner.
+Xd3 tap1 tap2 vddp vss timing_pair
 
-* sense and latch: end of the access pulse
+* sense and latch, three pairs
+* Sets the end of the word-line pulse: four pairs in all, which a write
+* at ss, 0 C needs to flip the cell through the weak hv pull-up.
 Xd5 tap2 d5 vddp vss timing_pair
 Xd6 d5 d6 vddp vss timing_pair
 Xd7 d6 tap3 vddp vss timing_pair

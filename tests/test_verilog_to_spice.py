@@ -74,6 +74,7 @@ def test_header_says_generated(tmp_path):
         ("v2s_garbled.v", "expected"),
         ("v2s_assign.v", "assign"),
         ("v2s_constant.v", "tie cells"),
+        ("v2s_empty.v", "no module found"),
         ("v2s_absent.v", "cannot read netlist"),
     ],
 )
