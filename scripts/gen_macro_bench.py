@@ -9,7 +9,7 @@ import macro_sequence as seq  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches/macro.sp"
-MAX_STEP_PS = 50
+MAX_STEP_PS = 200
 
 
 def pwl(points, scale="vdd"):
@@ -136,18 +136,18 @@ def main():
     for start in range(0, len(cell_nodes), 8):
         lines.append("save " + " ".join(cell_nodes[start:start + 8]))
     lines += [
-        f"tran {MAX_STEP_PS}p {seq.stop_time():.1f}n uic",
+        f"tran {MAX_STEP_PS}p {seq.stop_time():.1f}n 0 {MAX_STEP_PS}p uic",
         "",
         "* cell nodes before the first read of each wake",
         "echo \"check edge bit word volts\" > cells.txt",
     ]
     for check, (edge, t) in enumerate(seq.cell_check_times()):
-        lines.append(f"meas tran vdda_{check} find v(xdut.vdda) at={t:.3f}n")
+        lines.append(f"meas tran vdda_{check} find v(xdut.vdda) at={t:.3f}n > /dev/null")
         lines.append(f"echo \"vdda {edge} $&vdda_{check}\" >> cells.txt")
         for bit in range(seq.BITS):
             for word in range(seq.WORDS):
                 name = f"c{check}_{bit}_{word}"
-                lines.append(f"meas tran {name} find v(xdut.xcol{bit}.xcell{word}.q) at={t:.3f}n")
+                lines.append(f"meas tran {name} find v(xdut.xcol{bit}.xcell{word}.q) at={t:.3f}n > /dev/null")
                 lines.append(f"echo \"cell {edge} {bit} {word} $&{name}\" >> cells.txt")
     columns = ["v(clk)", "v(ret)", "v(ready)", "v(xdut.vddp)", "v(xdut.vdda)", "i(vdd)", "i(vret)",
                "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)"]
@@ -158,8 +158,8 @@ def main():
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata waves.txt " + " ".join(columns),
-        "meas tran vdd_level find v(vdd) at=1n",
-        "meas tran vret_level find v(vret_source) at=1n",
+        "meas tran vdd_level find v(vdd) at=1n > /dev/null",
+        "meas tran vret_level find v(vret_source) at=1n > /dev/null",
         "echo \"vdd $&vdd_level\" > supplies.txt",
         "echo \"vret $&vret_level\" >> supplies.txt",
         ".endc",

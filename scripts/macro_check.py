@@ -142,20 +142,24 @@ def cell_checks(rows):
     """Bit errors of the array against the expected contents before each first read."""
     vdda = {int(r[1]): float(r[2]) for r in rows if r[0] == "vdda"}
     errors = 0
-    count = 0
+    seen_cells = set()
     for row in rows:
         if row[0] != "cell":
             continue
         edge, bit, word, volts = int(row[1]), int(row[2]), int(row[3]), float(row[4])
         if edge not in vdda:
             raise CheckError(f"no vdda level for the cell check at E{edge}")
+        if (edge, bit, word) in seen_cells:
+            raise CheckError(f"cell bit {bit} word {word} at E{edge} is listed twice")
+        seen_cells.add((edge, bit, word))
         expected = (seq.words_before(edge)[word] >> bit) & 1
         seen = 1 if volts > vdda[edge] / 2 else 0
         errors += seen != expected
-        count += 1
-    expected_count = seq.WORDS * seq.BITS * len(seq.cell_check_times())
-    if count != expected_count:
-        raise CheckError(f"{count} cell values, expected {expected_count}")
+    wanted = {(edge, bit, word) for edge, _ in seq.cell_check_times()
+              for bit in range(seq.BITS) for word in range(seq.WORDS)}
+    if seen_cells != wanted:
+        raise CheckError(f"{len(wanted - seen_cells)} cells missing, "
+                         f"{len(seen_cells - wanted)} unexpected")
     return errors
 
 
@@ -206,9 +210,12 @@ def rail_figures(waves, vdd):
         edge = times[index]
         wl_on = crossing(waves, "v(xdut.wl_en)", vdd / 2, edge, rising=True)
         se_on = crossing(waves, "v(xdut.se)", vdd / 2, edge, rising=True)
-        if wl_on is None or se_on is None or se_on > edge + seq.PERIOD_NS:
+        late = edge + seq.PERIOD_NS
+        if wl_on is None or se_on is None or wl_on > late or se_on > late:
             raise CheckError(f"no word-line enable or sense enable after E{index}")
         window = (time >= wl_on) & (time <= se_on + Q_VALID_AFTER_SE_NS)
+        if not window.any():
+            raise CheckError(f"no samples in the sense window after E{index}")
         low = float(column(waves, "v(xdut.vddp)")[window].min())
         lowest = low if lowest is None else min(lowest, low)
         if index + 1 < len(times):
@@ -224,7 +231,10 @@ def rail_figures(waves, vdd):
 
 def read_supplies(path):
     rows = load_pairs(path, 2)
-    levels = {name: float(value) for name, value in rows}
+    try:
+        levels = {name: float(value) for name, value in rows}
+    except ValueError as error:
+        raise CheckError(f"{path}: {error}") from error
     if "vdd" not in levels or "vret" not in levels:
         raise CheckError(f"{path}: vdd or vret missing")
     return levels["vdd"], levels["vret"]
@@ -262,6 +272,7 @@ def read_cells(path):
         if width is None or len(fields) != width:
             raise CheckError(f"{path}:{number}: unreadable row {line!r}")
         try:
+            [int(field) for field in fields[1:-1]]
             float(fields[-1])
         except ValueError as error:
             raise CheckError(f"{path}:{number}: {error}") from error

@@ -15,14 +15,12 @@ xin1 p1 bl tail vss sg13_lv_nmos w=4u l=0.25u ng=4
 xin2 p2 blb tail vss sg13_lv_nmos w=4u l=0.25u ng=4
 
 * cross-coupled latch
-* The NMOS are twice minimum length for matching. The PMOS are wide so that
-* they catch o1 and o2 early: at ff, 85 C both nodes otherwise dipped far
-* enough to fire s and r together, and the output latch decided at random
-* (14 mV offset sigma).
+* Their offset is divided by the gain of the input pair, but at minimum length
+* they still added 4 mV sigma, so they are twice as long.
 xln1 o1 o2 p1 vss sg13_lv_nmos w=1u l=0.25u ng=1
 xln2 o2 o1 p2 vss sg13_lv_nmos w=1u l=0.25u ng=1
-xlp1 o1 o2 vddp vddp sg13_lv_pmos w=2u l=0.13u ng=1
-xlp2 o2 o1 vddp vddp sg13_lv_pmos w=2u l=0.13u ng=1
+xlp1 o1 o2 vddp vddp sg13_lv_pmos w=1u l=0.25u ng=1
+xlp2 o2 o1 vddp vddp sg13_lv_pmos w=1u l=0.25u ng=1
 
 * reset of internal nodes while se is low
 * The p nodes are reset as well, so no charge from the last decision is left
@@ -35,8 +33,7 @@ xpp2 p2 se vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1
 * output inverters
 * Only these two identical inverters hang on o1 and o2. Gates of the output
 * latch placed there loaded o1 and o2 by an amount that depended on the stored
-* bit, which gave 8 mV of hysteresis at tt. The strong NMOS sets a low trip
-* point, so only a node that has regenerated fires its side.
+* bit, which gave 8 mV of hysteresis at tt.
 xs1n s o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xs1p s o1 vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
 xr1n r o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
