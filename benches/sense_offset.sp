@@ -81,6 +81,9 @@ while count < 9
   let last = length(time) - 1
   let qend = v(q)[last]
   let rail = v(vddp)[last]
+  if time[last] < 4.9e-9
+    set failed = 1
+  end
   if qend > 0.8 * rail
     set high = "$trial"
   else
@@ -99,7 +102,7 @@ let offset = ($low + $high) / 2 * 1000
 if $failed = 0
   echo "offset_mv = $&offset"
 else
-  echo "search failed: q undecided at 5 ns"
+  echo "search failed: a transient stopped early or left q undecided"
 end
 
 * time q after se for a 60 mV differential, six times the offset budget
