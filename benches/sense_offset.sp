@@ -66,22 +66,22 @@ save v(q) v(se) v(vddp)
 let common = @vddp[dc]
 set failed = 0
 
-* search the flip point in 9 halvings of +-60 mV
-set low = -0.06
-set high = 0.06
+* search the flip point in 7 halvings of +-128 mV, to 2 mV
+set low = -0.128
+set high = 0.128
 let count = 0
-while count < 9
+while count < 7
   let middle = ($low + $high) / 2
   set trial = "$&middle"
   let upper = common + middle / 2
   let lower = common - middle / 2
   alter vbl dc = $&upper
   alter vblb dc = $&lower
-  tran 100p 5n
+  tran 100p 3.5n
   let last = length(time) - 1
   let qend = v(q)[last]
   let rail = v(vddp)[last]
-  if time[last] < 4.9e-9
+  if time[last] < 3.45e-9
     set failed = 1
   end
   if qend > 0.8 * rail
@@ -110,7 +110,7 @@ let upper = common + 0.03
 let lower = common - 0.03
 alter vbl dc = $&upper
 alter vblb dc = $&lower
-tran 10p 5n
+tran 20p 3.5n
 let half = v(vddp)[0] / 2
 meas tran serise when v(se)=half rise=1
 meas tran qrise when v(q)=half rise=1

@@ -53,3 +53,43 @@ Slow macro transient
 ngspice caps the time step at the print step, so `tran 50p` forced at least 11,400 points
 over 570 ns and the tt macro run took 16 CPU minutes. The bench now sets a 200 ps print step
 and maximum step and lets the truncation-error control refine the edges.
+
+Sense amplifier offset
+----------------------
+
+The StrongARM's inputs sit at vddp, where the input pair has a gain of about 1 before the
+latch takes over, so the latch devices' own mismatch reaches the input almost undivided.
+With each device group given mismatch alone on a bad sample, the latch PMOS gave 60 mV,
+the latch NMOS 31 mV and the input pair 4 to 11 mV. Larger latch devices brought the
+sigma to 12 to 17 mV at tt but slowed q to 0.75 ns and brought back the ff fault below.
+The amplifier now shows about 27 to 35 mV sigma against the 10 mV budget (sense_offset
+bench, 2 to 5 samples a corner). A preamplifier or a double-tail stage, or a lower input
+common mode, is the next step. This is open; see sa_offset_sigma in the results.
+
+Offset that followed the stored bit
+-----------------------------------
+
+The output latch's gates first sat on the amplifier's internal nodes o1 and o2, whose
+load then depended on the stored bit. That gave 35 mV of offset at ss and 8 mV of
+hysteresis at tt. Only two identical inverters now hang on o1 and o2.
+
+Random decisions at ff, 85 C
+----------------------------
+
+Both internal nodes dipped far enough to fire set and reset together, and the output
+latch decided at random. Low-threshold output inverters and wider latch PMOS devices
+fixed it, at the cost in offset noted above.
+
+Decoder bench false errors at ss
+--------------------------------
+
+With a 2 ns step the previous word line was still above 0.1 V when the next window
+began. wl_en now pulses from 0.7 ns to 1.2 ns of each step, so every word line is back
+down before the next address is checked.
+
+Undecided search steps
+----------------------
+
+A sense_offset transient that stopped with 'timestep too small' was read as a decision
+for 0. The bench now checks that each transient reached its end and that q is clearly
+decided, and prints no offset otherwise.

@@ -82,3 +82,36 @@ The tt run had 4,665 time points over 570 ns: 199 a cycle in the alternating rea
 write cycles and 900 in the 180 ns of the clock-stopped dwell, where the 200 ps step limit
 holds. An earlier tt run of the same bench with a 50 ps limit took about 16 CPU minutes
 and gave the same pass (read access 2.52 ns with the earlier, slower timing chain).
+
+KLU against the default solver
+------------------------------
+
+The tt macro deck was run a second time with ``option klu`` removed, so ngspice used its
+default sparse solver. Every printed figure agreed to the last digit (read access
+1.92269 ns, wake-up 40.9432 ns, active power 0.163253 mW, bit-0 differential 746.932 mV),
+and the run took 640 s against about 560 s with KLU on the same loaded machine.
+
+Retention current into vret in active mode
+------------------------------------------
+
+The ff, 85 C macro run prints the average current of the vret source over the alternating
+read and write cycles: -0.55 nA, so 0.55 nA flows from vdda back into vret through the off
+retention header, whose n-well sits on vdda. The tt figure is -0.09 nA.
+
+Bitline bench against the macro
+-------------------------------
+
+At tt the bitline bench gives a bit-0 differential at se of 825 mV and the macro bench
+747 mV. They differ by far more than 5 mV, because the macro's vddp sags by 7.6% in the
+sense window while the bitline bench holds vddp on a source, and the word line and the
+cell's read current follow vddp. The comparison is to be repeated once the droop is within
+its budget.
+
+Bitline bench loads
+-------------------
+
+The other 15 columns of the bitline bench were first full column_load copies, which took
+31 s a run at tt. They are now reduced to what loads the shared nets: the real precharge,
+write driver and sense amplifier, and each cell's two access devices with their storage
+side tied to the rails. At tt the reduced load moved clk_acc to word line by 0.2 ps and
+word line to se by 0.1 ps, and the run takes 20 s.
