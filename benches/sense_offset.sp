@@ -112,8 +112,8 @@ alter vbl dc = $&upper
 alter vblb dc = $&lower
 tran 20p 3.5n
 let half = v(vddp)[0] / 2
-meas tran serise when v(se)=half rise=1
-meas tran qrise when v(q)=half rise=1
+meas tran serise when v(se)=half rise=1 > /dev/null
+meas tran qrise when v(q)=half rise=1 > /dev/null
 let delay = (qrise - serise) * 1e9
 echo "q_delay_ns = $&delay"
 .endc

@@ -14,19 +14,15 @@ def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width))
 
 
-def cell_ic(column, states, rail, card=".ic"):
-    """Lines that set every cell of one column; states[word] is 1 for q high."""
+def cell_ic(column, states, rail, prefix=""):
+    """.ic lines that set every cell of one column; states[word] is 1 for q high."""
     lines = []
     items = []
     for word, one in enumerate(states):
-        node = f"xcol{column}.xcell{word}"
-        if card == ".nodeset":
-            # .nodeset takes numbers only; a guess at the nominal supply is enough
-            items.append(f"v({node}.q)={one * 1.2:g} v({node}.qb)={(1 - one) * 1.2:g}")
-        else:
-            items.append(f"v({node}.q)={{{one}*{rail}}} v({node}.qb)={{{1 - one}*{rail}}}")
+        node = f"{prefix}xcol{column}.xcell{word}"
+        items.append(f"v({node}.q)={{{one}*{rail}}} v({node}.qb)={{{1 - one}*{rail}}}")
     for start in range(0, len(items), 4):
-        lines.append(f"{card} " + " ".join(items[start:start + 4]))
+        lines.append(".ic " + " ".join(items[start:start + 4]))
     return lines
 
 
@@ -112,6 +108,10 @@ def bitline():
         "Xcol0 " + wl + " pre_n se wr_en iso d0 q0 vdda vddp 0 column",
         *load_column(),
         *[f"Xload{bit} {wl} pre_n se wr_en iso vdda vddp 0 bitline_load_column" for bit in range(1, BITS)],
+        "",
+        "* q0 into its dout gate in fusret_ctrl, with 3 fF of wire",
+        "Cwire_q0 q0 0 3f",
+        "Xdout_gate dout0 0 q0 vbench 0 sg13g2_nor2b_2",
         "",
         "* row-wide wires",
     ]

@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro_sequence as seq  # noqa: E402
+from gen_benches import bus, cell_ic  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches/macro.sp"
@@ -60,10 +61,6 @@ def input_levels():
     return levels
 
 
-def bus(name, width):
-    return " ".join(f"{name}{i}" for i in range(width))
-
-
 def main():
     words = seq.initial_words()
     lines = [
@@ -114,13 +111,8 @@ def main():
         ".ic v(xdut.ha_n)={vdd} v(xdut.hp_n)={vdd} v(xdut.hp2_n)={vdd} v(xdut.hr_n)=0 v(xdut.iso)={vdd}",
     ]
     for bit in range(seq.BITS):
-        cells = []
-        for word in range(seq.WORDS):
-            one = (words[word] >> bit) & 1
-            node = f"xdut.xcol{bit}.xcell{word}"
-            cells.append(f"v({node}.q)={{{one}*vret}} v({node}.qb)={{{1 - one}*vret}}")
-        for start in range(0, len(cells), 4):
-            lines.append(".ic " + " ".join(cells[start:start + 4]))
+        states = [(words[word] >> bit) & 1 for word in range(seq.WORDS)]
+        lines += cell_ic(bit, states, "vret", prefix="xdut.")
     saved = ["v(vdd)", "v(vret_source)", "v(clk)", "v(ret)", "v(ready)", "v(xdut.vddp)", "v(xdut.vdda)", "i(vdd)", "i(vret)",
              "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)"]
     saved += [f"v(dout{b})" for b in range(seq.BITS)]

@@ -39,8 +39,8 @@ def load_waves(path):
     return waves
 
 
-def load_pairs(path, width):
-    """Read whitespace rows of a fixed width from a file the deck echoed."""
+def read_rows(path, widths):
+    """Rows that the deck echoed: a known first field, a fixed width, numbers after it."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: missing")
@@ -49,8 +49,13 @@ def load_pairs(path, width):
         fields = line.split()
         if not fields or fields[0] == "check":
             continue
-        if len(fields) != width:
-            raise CheckError(f"{path}:{number}: expected {width} fields, got {line!r}")
+        if widths.get(fields[0]) != len(fields):
+            raise CheckError(f"{path}:{number}: unreadable row {line!r}")
+        try:
+            [int(field) for field in fields[1:-1]]
+            float(fields[-1])
+        except ValueError as error:
+            raise CheckError(f"{path}:{number}: {error}") from error
         rows.append(fields)
     if not rows:
         raise CheckError(f"{path}: empty")
@@ -230,11 +235,7 @@ def rail_figures(waves, vdd):
 
 
 def read_supplies(path):
-    rows = load_pairs(path, 2)
-    try:
-        levels = {name: float(value) for name, value in rows}
-    except ValueError as error:
-        raise CheckError(f"{path}: {error}") from error
+    levels = {name: float(value) for name, value in read_rows(path, {"vdd": 2, "vret": 2})}
     if "vdd" not in levels or "vret" not in levels:
         raise CheckError(f"{path}: vdd or vret missing")
     return levels["vdd"], levels["vret"]
@@ -247,7 +248,7 @@ def figures(folder):
     if waves["time"][-1] < seq.stop_time() - 0.01:
         raise CheckError(f"run stopped at {waves['time'][-1]:.2f} ns of {seq.stop_time():.1f}")
     read_errors, access, report = read_checks(waves, vdd)
-    cell_errors = cell_checks(read_cells(folder / "cells.txt"))
+    cell_errors = cell_checks(read_rows(folder / "cells.txt", {"cell": 5, "vdda": 3}))
     result = {"errors": read_errors + cell_errors, "read_errors": read_errors,
               "cell_errors": cell_errors}
     if result["errors"] == 0:
@@ -256,28 +257,6 @@ def figures(folder):
     result.update(power_figures(waves, vdd, vret))
     result.update(rail_figures(waves, vdd))
     return result, report
-
-
-def read_cells(path):
-    """Cell rows have five fields, vdda rows three."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0] == "check":
-            continue
-        width = {"cell": 5, "vdda": 3}.get(fields[0])
-        if width is None or len(fields) != width:
-            raise CheckError(f"{path}:{number}: unreadable row {line!r}")
-        try:
-            [int(field) for field in fields[1:-1]]
-            float(fields[-1])
-        except ValueError as error:
-            raise CheckError(f"{path}:{number}: {error}") from error
-        rows.append(fields)
-    return rows
 
 
 def main():
