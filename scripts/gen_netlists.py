@@ -12,6 +12,7 @@ BITS = 16
 # Wire estimates at 0.15 fF/um from the planned pitches (3.0 um by 4.0 um cells)
 WIRE_ROW_FF = 7.5      # a line across 16 columns, about 50 um
 WIRE_LOCAL_FF = 3.0    # a short run between neighbouring blocks, about 20 um
+DECAP_UNITS = 5
 
 
 def banner(source):
@@ -57,10 +58,11 @@ def fusret():
         "Xswitch vdd vret vdda vddp ha_n hr_n hp_n hp2_n power_switch",
         "",
         "* periphery decoupling, thin-oxide MOS caps on vddp only",
-        "* About 1 pF each; they sit on the switched rail and leak nothing in retention.",
+        "* About 1.3 pF each in ten 1 um fingers; they sit on the switched rail and leak",
+        "* nothing in retention. Five units hold the droop when se fires to about 6.7% at ff.",
     ]
-    for i in range(3):
-        lines.append(f"Xdecap{i} vss vddp vss vss sg13_lv_nmos w=10u l=10u")
+    for i in range(DECAP_UNITS):
+        lines.append(f"Xdecap{i} vss vddp vss vss sg13_lv_nmos w=100u l=1u ng=10")
     lines += [
         "",
         "* access timing and row decoder",

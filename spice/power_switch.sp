@@ -19,7 +19,7 @@ Xret vdda hr_n vret vdda sg13_hv_pmos w=20u l=0.45u ng=2
 Xper1 vddp hp_n vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 * periphery header, main fingers
-* 400 um gives about 60 ohm at ss, 0 C; the decoupling below carries the
+* 400 um gives about 60 ohm at ss, 0 C; the decoupling on vddp in fusret carries the
 * sense-window peaks, the header the cycle average.
 Xper2 vddp hp2_n vdd vdd sg13_hv_pmos w=400u l=0.45u ng=40
 
