@@ -46,6 +46,7 @@ test: setup unit signoff
 # Macro bench at the typical corner
 macro: setup all
 	signoff sim $(SIGNOFF_CONFIG) macro --corner tt --at temp=25 --samples 0
+	cat build/signoff/fusret.sim.macro/spec/macro/tt*/post.log
 
 clean:
 	rm -rf build

@@ -117,7 +117,9 @@ def read_checks(waves, vdd):
     errors = 0
     access = []
     previous = 0
-    report = []
+    report = [f"write E{index} word {command['addr']:x}: {command['data']:04x}"
+              + ("" if seq.accepted(index) else " (sampled with ret = 1, must be ignored)")
+              for index, command in enumerate(seq.COMMANDS) if command.get("op") == "write"]
     for index, address, expected in reads:
         if index in first_reads:
             previous = 0

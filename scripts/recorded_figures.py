@@ -17,6 +17,9 @@ FIRST_READS = (50.0, 5340.0)
 RESET_WINDOW_NS = (200.0, 5200.0)
 WAKE_RET_FALL_NS = (11.0, 5301.0)
 HEADER_ON_BELOW_VDD = 0.3
+# The uic start leaves the gate drivers' inner nodes at 0 V, which pulls ha_n
+# down for a few ps, so the overlap of the reset run is counted after 1 ns.
+SETTLED_NS = 1.0
 
 
 def both_headers_on(waves, start_ns=0.0, stop_ns=None):
@@ -89,11 +92,15 @@ def reset_figures(folder):
 
     time = waves["time"]
     window = (time >= RESET_WINDOW_NS[0]) & (time <= RESET_WINDOW_NS[1])
-    overlap_ns, overlap_at = both_headers_on(waves)
+    overlap_ns, overlap_at = both_headers_on(waves, SETTLED_NS)
+    start_ns, _ = both_headers_on(waves, 0.0, SETTLED_NS)
+    print(f"# headers both on for {start_ns * 1e3:.1f} ps of the uic start")
     print(f"read_errors = {read_errors}")
     print(f"cell_errors = {sum(errors.values())}")
     print(f"vdda_min_reset_v = {waves['v(xdut.vdda)'][window].min():.4f}")
     print(f"vdda_max_reset_v = {waves['v(xdut.vdda)'][window].max():.4f}")
+    print(f"ha_n_min_reset_v = {waves['v(xdut.ha_n)'][window].min():.4f}")
+    print(f"hr_n_max_reset_v = {waves['v(xdut.hr_n)'][window].max():.4f}")
     print(f"headers_both_on_ns = {overlap_ns:.3f}"
           + (f" (first at {overlap_at:.2f} ns)" if overlap_at is not None else ""))
 
