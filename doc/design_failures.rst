@@ -42,10 +42,29 @@ vddp droop in the sense window
 ------------------------------
 
 The first macro run at tt read every word correctly, but vddp fell 8.4% (to 1.10 V) when
-se fired: 16 sense amplifiers with 4 um input pairs and tails draw about 4 mA for 0.3 ns,
-more than 3 pF of decoupling carries within the 5% budget. The high bitline also dropped
-by 0.36 V from the latch's kickback. This is open; see the vddp_droop row in
-signoff/pending.
+se fired. The header sees a 4 to 5 mA pulse for about 0.3 ns while se charges 16 latch
+tails and the latches resolve, and 3 pF of decoupling could not carry it within the 5%
+budget. The high bitline also dropped by 0.36 V from the latch's kickback. Three attempts
+were run at ff, 85 C, where the droop is worst (macro bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - decoupling on vddp
+     - droop
+   * - three 10 um by 10 um MOS caps (about 4 pF)
+     - 8.2%
+   * - five such caps
+     - 6.7%
+   * - seven such caps
+     - 5.7%
+   * - three caps of ten 10 um by 1 um fingers
+     - 8.2%
+
+The droop falls more slowly than the capacitance grows, and faster caps of the same area
+change nothing, so decoupling alone is a poor fix. Five fast units are kept. The row
+vddp_droop stays open; the next step is to cut the charge drawn when se fires, with a
+smaller latch tail and a lighter se line.
 
 Slow macro transient
 --------------------

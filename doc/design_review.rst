@@ -25,8 +25,9 @@ that coverage is still open. Open items are also listed in signoff/pending.
        all three header gates through kit delay cells (rtl/fusret_ctrl.sv), and reset puts
        the request into retention.
      - macro bench: the clock stops for 200 ns in retention and the array is read back.
-       tests/ctrl_tb.sv checks the gate order in Icarus. The recorded 5 us reset run with
-       the clock stopped is not run yet (pending key recorded_reset_dwell).
+       tests/ctrl_tb.sv checks the gate order in Icarus. Recorded run
+       benches/recorded/reset_dwell.sp at tt and ff, 85 C: rst_n low for 5 us with the
+       clock stopped, no error after the wake (doc/runs.rst).
    * - 2
      - Wake-up counted from the sampling edge hides a whole period when ret falls just
        after an edge.
@@ -45,13 +46,14 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - moderate
      - iso resets the SR latch in sense_amp and gates dout in fusret_ctrl.
      - macro bench counts any dout bit at 1 before the first read after each wake as an
-       error. The Icarus reset test of the model is not built yet (pending key logic).
+       error. The Icarus reset test of the model is not built yet (pending key logic_bench).
    * - 5
      - vret applied before vdd lifts the always-on rail through both headers.
      - moderate
      - Supply order in the datasheet: vdd before vret, vret removed first.
-     - Recorded power-up run at ss, 0 C and ff, 85 C: not run yet (pending key
-       recorded_supply_order).
+     - Recorded power-up run benches/recorded/supply_order.sp at ss, 0 C and ff, 85 C:
+       55 uA from vret and a 5.5 mV lift of vdd through 100 ohm at ff, 85 C with vret
+       first (doc/runs.rst).
    * - 6
      - One column on wl, se, pre_n and wr_en, 1/16 of the load, moves se by about 0.2 ns
        at ss.
@@ -64,7 +66,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - serious
      - About 18 edges with four addresses, the clock stopped in the dwell, dout loaded by a
        buffer input.
-     - Timed tt run of the macro bench, recorded in doc/runs.rst.
+     - Timed tt run of the macro bench, recorded in doc/runs.rst, with its points a cycle.
    * - 8
      - A read that resolves the wrong way can still give a short access time.
      - moderate
@@ -93,14 +95,13 @@ that coverage is still open. Open items are also listed in signoff/pending.
        active mode.
      - moderate
      - The retention header's n-well is on vdda (spice/power_switch.sp).
-     - macro bench prints ivret_active_ua. The recorded ff, 85 C run is not run yet
-       (pending key recorded_vret_active).
+     - macro bench prints ivret_active_ua: 0.55 nA into vret at ff, 85 C (doc/runs.rst).
    * - 13
      - With the default sparse solver the macro cannot finish inside the run limit.
      - serious
      - The macro bench runs with option klu and a bench minutes setting.
-     - Timed tt macro run. The comparison against the default solver is not run yet
-       (pending key recorded_klu_compare).
+     - Timed tt macro run, and the same run with the default solver, whose figures
+       agreed to the last digit (doc/runs.rst).
    * - 14
      - Reads that return the same word leave dout with no edge to time.
      - moderate

@@ -115,3 +115,224 @@ The other 15 columns of the bitline bench were first full column_load copies, wh
 write driver and sense amplifier, and each cell's two access devices with their storage
 side tied to the rails. At tt the reduced load moved clk_acc to word line by 0.2 ps and
 word line to se by 0.1 ps, and the run takes 20 s.
+
+Reset in retention with the clock stopped
+-----------------------------------------
+
+The header handover of fusret_ctrl is self-timed from the sampling edge, and rst_n puts
+the power request into retention, so a reset asserted in retention must leave the array
+on vret with the clock stopped. The testbench benches/recorded/reset_dwell.sp checks this
+on the full transistor macro.
+
+It starts from the decayed state of the macro bench (cells holding the pattern on vret,
+vddp and the periphery at 0 V, headers in retention, rst_n low) and runs this sequence:
+
+.. list-table:: Reset dwell sequence
+   :header-rows: 1
+
+   * - time (ns)
+     - event
+   * - 3
+     - rst_n released
+   * - 10, 30
+     - edges with ret = 1, then ret = 0 (ret falls at 11 ns)
+   * - 50
+     - read of word 0
+   * - 70
+     - edge that samples ret = 1, after which the clock stops
+   * - 200 to 5200
+     - rst_n low for 5 us, clock stopped
+   * - 5300, 5320
+     - clock restarts, ret falls at 5301 ns, wake
+   * - 5340, 5360, 5380
+     - reads of words 0, a and 5
+
+Every cell node is compared with the pattern 0.5 ns before the first read of each wake,
+and dout must be 0 at that moment. The wake-up time is taken from ret falling to the last
+dout bit of the first read crossing vdd / 2, as in the macro bench.
+
+You run it from a folder that holds the deck, copies of the blocks and the sequencer
+netlist, and the kit's .spiceinit. The runs below used the blocks as committed with
+five 100 um decoupling units on vddp:
+
+.. code-block:: sh
+
+   export PDK=ihp-sg13g2
+   run=/tmp/fusret_recorded/r1_tt
+   mkdir -p $run
+   cp spice/*.sp build/ctrl/fusret_ctrl.sp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit \
+      benches/recorded/reset_dwell.sp $run/
+   (cd $run && ngspice -b reset_dwell.sp > log.txt)
+   python3 scripts/recorded_figures.py reset $run
+
+For ff, 85 C the deck is written with ``scripts/recorded_corner.sh
+benches/recorded/reset_dwell.sp ff > $run/reset_dwell.sp``, which swaps in mos_ff,
+res_bcs, cap_bcs, hbt_bcs and dio_ff, .temp 85, vdd = 1.32 V and vret = 0.73 V. Both runs
+used KLU, Gear integration and a step limit of 2 ns.
+
+.. list-table:: Reset dwell, schematic
+   :header-rows: 1
+
+   * - corner
+     - read errors
+     - cell errors
+     - lowest vdda in the reset (V)
+     - ha_n and hr_n both below vdd - 0.3 V
+     - wake-up after the reset (ns)
+     - time points
+     - CPU time (s)
+   * - tt, 1.20 V, 25 C
+     - 0
+     - 0
+     - 0.7000
+     - never
+     - 40.95
+     - 3,974
+     - 353
+   * - ff, 1.32 V, 85 C
+     - 0
+     - 0
+     - 0.7294
+     - never
+     - 40.55
+     - 4,017
+     - 360
+
+All four reads returned their words (a5c3, a5c3, 5a3c, a5c3) and all 256 cells held their
+bits at both checks. Through the 5 us of reset ha_n, hp_n and hp2_n stayed at vdd and
+hr_n at 0 V to within 5 uV, so vdda sat at vret less the drop across the 1 kOhm resistor
+(0.17 mV at ff, 85 C). The wake-up after the reset equals the wake-up from the decayed
+state at the start of the same run (40.95 ns and 40.55 ns) and the macro bench's figures
+at those corners.
+
+The uic start leaves the gate drivers' inner nodes at 0 V, which pulls ha_n below
+vdd - 0.3 V for the first 1.4 ps (tt) and 7.2 ps (ff) while hr_n is still low. The macro
+bench starts from the same state. The overlap column counts from 1 ns onwards.
+
+Note that vddp is kicked above vdd when hp_n and hp2_n rise at entry, to 1.243 V at tt
+and 1.373 V at ff, 85 C, and then decays with the headers off (to 1.09 V and 0.67 V by
+the end of the reset).
+
+Supply order at power-up
+------------------------
+
+Supply order in the fusret datasheet requires vdd to be up before vret is applied. With
+vdd at 0 V the gates of all four headers sit near 0 V, so the retention header charges
+vdda from vret, and the array header and its n-well diode pass that charge on to vdd. The
+testbench benches/recorded/supply_order.sp measures this from 0 V. Every node starts at 0
+V with uic. vret ramps to its level in 100 ns from 10 ns while vdd's source stays at 0 V,
+and vdd ramps in 100 ns from 1110 ns. A 100 Ohm resistor between the vdd source and the
+macro's vdd pin lets a lift of the vdd rail show. The bench drivers sit on a supply that
+follows vdd's source, rst_n is held low until 1.5 us and the clock is stopped. Setting
+``vret_first=0`` in the deck swaps the ramps into the datasheet order.
+
+The run at ss, 0 C is made like this, and ff, 85 C likewise with ``ff``:
+
+.. code-block:: sh
+
+   export PDK=ihp-sg13g2
+   run=/tmp/fusret_recorded/r2_ss
+   mkdir -p $run
+   cp spice/*.sp build/ctrl/fusret_ctrl.sp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
+   scripts/recorded_corner.sh benches/recorded/supply_order.sp ss > $run/supply_order.sp
+   (cd $run && ngspice -b supply_order.sp > log.txt)
+   python3 scripts/recorded_figures.py supply $run
+
+For the datasheet order the deck was piped through
+``sed 's/^\.param vret_first=1/.param vret_first=0/'`` after the corner swap. The deck
+sets reltol to 1e-4, because at the default the ss run stopped with a timestep too small
+on vdd at 1163 ns, in the middle of the vdd ramp.
+
+.. list-table:: vret applied first, while vdd's source is at 0 V
+   :header-rows: 1
+
+   * - corner
+     - current out of vret, settled (uA)
+     - peak (uA)
+     - lift of vdd (mV)
+     - vdda (V)
+     - highest header gate (V)
+   * - ss, 1.08 V, vret 0.67 V, 0 C
+     - 0.14
+     - 1.36
+     - 0.01
+     - 0.394
+     - 0.229 (hr_n)
+   * - ff, 1.32 V, vret 0.73 V, 85 C
+     - 55.4
+     - 57.5
+     - 5.5
+     - 0.443
+     - 0.005
+
+Each supply-order run took 92 to 120 s of CPU time for 1,135 to 1,212 time points. The
+settled figures are averages over the 200 ns before the vdd ramp. At ff, 85 C nearly
+all of the vret current flows through vdda into vdd, since 5.5 mV across 100 Ohm is
+55 uA. The lift scales with the impedance of the vdd supply while it is off, so a
+supply that floats when off instead of holding 0 V will be lifted much further, toward
+vdda. At ss, 0 C the retention header, with 0.44 V of gate drive, barely conducts and vdda
+stays at 0.39 V.
+
+While vdd ramps, fusret_ctrl has no defined state until vdd reaches about 0.40 V at ff and
+0.62 V at ss. Below that, ha_n, hp_n and hp2_n trail vdd by at most 0.12 V at ff and 0.22
+V at ss, well under the threshold of the hv headers, and hr_n rises with them, so the
+current out of vret falls (at ff from 55 uA to 0.6 uA by vdd = 0.39 V). Above it, the
+asserted rst_n sets sleep, ha_n, hp_n and hp2_n go to vdd, and hr_n stays high for the
+length of the delay chain before it falls. For that stretch of about 16 ns (1141 to 1158
+ns at ff, 1168 to 1184 ns at ss) every header is off and vdda floats, as intended by the
+non-overlap. When hr_n falls, the retention header charges vdda to vret, which gives the
+peak current of the ramp.
+
+.. list-table:: vret applied first, during the vdd ramp
+   :header-rows: 1
+
+   * - corner
+     - retention state reached at (ns)
+     - vdd then (V)
+     - peak current out of vret (uA)
+     - ha_n and hr_n both below vdd - 0.3 V
+   * - ss, 0 C
+     - 1184
+     - 0.79
+     - 26.7, vdda charged from 0.45 V
+     - never
+   * - ff, 85 C
+     - 1158
+     - 0.62
+     - 55.8, vdda charged from 0.58 V
+     - never
+
+Once both rails were up, the vret current settled to 0.03 uA at ss, 0 C and 0.19 uA at
+ff, 85 C, the retention leakage of the array.
+
+In the datasheet order, run at ss, 0 C and at ff, 85 C, fusret_ctrl reaches the
+retention state during the vdd ramp at the same vdd as above (0.79 V at ss, 0.62 V at ff),
+before vret starts. While vdd ramps, ha_n trails vdd by up to 0.22 V at ss and 0.10 V at
+ff, so the array header leaks a little into vdda, which rises to 0.16 V (ss) and 0.11 V
+(ff) and returns 4.9 uA and 1.2 uA into the vret source, still at 0 V. vdd is not
+disturbed.
+
+.. list-table:: vdd applied first, then vret
+   :header-rows: 1
+
+   * - corner
+     - retention state reached at vdd (V)
+     - peak current out of vret on its ramp (uA)
+     - vret current, settled (uA)
+     - ha_n and hr_n both below vdd - 0.3 V
+   * - ss, 0 C
+     - 0.79
+     - 2.9
+     - 0.03
+     - never
+   * - ff, 85 C
+     - 0.62
+     - 32.9, charging vdda with vret
+     - 0.20
+     - never
+
+With vret applied first, the ff, 85 C macro thus draws 55 uA from vret into the vdd
+supply, about 290 times its retention current, for as long as vdd stays off. The current
+is set by the headers with their gates at 0 V, not by the 1 kOhm resistor alone (which
+would allow 0.66 mA), and fusret_ctrl still comes up in retention under rst_n, so no
+design fault was seen. The supply order of the datasheet stands as written.

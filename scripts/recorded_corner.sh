@@ -12,5 +12,5 @@ esac
 echo "recorded_corner: $1 at $2" >&2
 sed -e "s/lib mos_tt/lib $mos/; s/lib res_typ/lib $res/; s/lib cap_typ/lib $cap/" \
     -e "s/lib hbt_typ/lib $hbt/; s/lib dio_tt/lib $dio/; s/^\.temp 25/.temp $temp/" \
-    -e "s/^\* models at the tt corner/* models at the $2 corner/" \
+    -e "s/^\* load the tt models/* load the $2 models/" \
     -e "s/^\.param vdd=1.2 vret=0.7/.param vdd=$vdd vret=$vret/" "$1"

@@ -48,7 +48,10 @@ def read_cells(path):
 def cell_errors(rows):
     """Cell nodes against the initial pattern at each check time; a missing value counts."""
     words = seq.initial_words()
-    vdda = {row[1]: float(row[2]) for row in rows if row[0] == "vdda"}
+    try:
+        vdda = {row[1]: float(row[2]) for row in rows if row[0] == "vdda"}
+    except (IndexError, ValueError) as error:
+        raise CheckError(f"vdda at a cell check was not measured ({error})") from error
     errors = {moment: 0 for moment in vdda}
     seen = {moment: 0 for moment in vdda}
     for row in rows:
@@ -116,8 +119,23 @@ def reset_figures(folder):
 
 
 def ramp_start(waves, name):
-    signal = waves[name]
-    return float(waves["time"][np.argmax(signal > 0.01 * signal.max())])
+    """Last time point at which the source is still at 0 V."""
+    rising = np.argmax(waves[name] > 1e-6)
+    return float(waves["time"][max(rising - 1, 0)])
+
+
+def retention_state_at(waves, after_ns):
+    """First time after after_ns with sleep high, hr_n low and the other gates at vdd."""
+    vdd = waves["v(vdd)"]
+    margin = 0.1 * vdd
+    held = ((waves["time"] > after_ns) & (vdd > 0.2)
+            & (waves["v(xdut.xctrl.sleep)"] > vdd - margin) & (waves["v(xdut.hr_n)"] < margin))
+    for name in ("v(xdut.ha_n)", "v(xdut.hp_n)", "v(xdut.hp2_n)"):
+        held &= waves[name] > vdd - margin
+    if not held.any():
+        return None, None
+    index = int(np.argmax(held))
+    return float(waves["time"][index]), float(vdd[index])
 
 
 def supply_figures(folder):
@@ -130,23 +148,34 @@ def supply_figures(folder):
           f"{len(time)} time points")
 
     # vdd source held at 0 V
-    low = time < vdd_start
+    low = time <= vdd_start
     if vret_start < vdd_start:
-        settled = low & (time > vdd_start - 200.0)
-        print(f"ivret_peak_vdd_off_ua = {current[low].max():.2f}")
+        settled = low & (time > vdd_start - 210.0) & (time < vdd_start - 10.0)
+        lift = waves["v(vdd)"][low]
+        peak = int(np.argmax(current[low]))
+        print(f"ivret_peak_vdd_off_ua = {current[low][peak]:.2f} at {time[low][peak]:.0f} ns")
         print(f"ivret_mean_vdd_off_ua = {current[settled].mean():.2f}")
-        print(f"vdd_lift_max_mv = {waves['v(vdd)'][low].max() * 1e3:.2f}")
-        print(f"vdd_lift_end_mv = {value_at(waves, 'v(vdd)', vdd_start - 1.0) * 1e3:.2f}")
-        print(f"vdda_end_vdd_off_v = {value_at(waves, 'v(xdut.vdda)', vdd_start - 1.0):.4f}")
+        print(f"vdd_lift_max_mv = {lift.max() * 1e3:.2f} at {time[low][np.argmax(lift)]:.0f} ns")
+        print(f"vdd_lift_mean_mv = {waves['v(vdd)'][settled].mean() * 1e3:.2f}")
+        print(f"vdda_mean_vdd_off_v = {waves['v(xdut.vdda)'][settled].mean():.4f}")
+        gates = " ".join(f"{waves[name][settled].max():.3f}" for name in
+                         ("v(xdut.ha_n)", "v(xdut.hr_n)", "v(xdut.hp_n)", "v(xdut.hp2_n)"))
+        print(f"# highest ha_n hr_n hp_n hp2_n while vdd is off: {gates}")
 
     # both supplies ramped
     late = time > max(vdd_start, vret_start)
     overlap_ns, overlap_at = both_headers_on(waves, max(vdd_start, vret_start))
-    print(f"ivret_peak_after_ramp_ua = {current[late].max():.2f}")
+    peak = int(np.argmax(current[late]))
+    print(f"ivret_peak_after_ramp_ua = {current[late][peak]:.2f} at {time[late][peak]:.0f} ns")
     print(f"ivret_peak_reverse_ua = {-current.min():.2f}")
     print(f"ivret_end_ua = {current[-1]:.4f}")
     print(f"headers_both_on_ns = {overlap_ns:.3f}"
           + (f" (first at {overlap_at:.2f} ns)" if overlap_at is not None else ""))
+    resolved_at, resolved_vdd = retention_state_at(waves, vdd_start)
+    if resolved_at is None:
+        print("retention_state_at_ns = never")
+    else:
+        print(f"retention_state_at_ns = {resolved_at:.1f} (vdd {resolved_vdd:.3f} V)")
 
     print("# time_ns vdd vdda vddp sleep ha_n hr_n hp_n hp2_n ivret_ua")
     later = max(vdd_start, vret_start)

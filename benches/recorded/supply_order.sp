@@ -1,10 +1,10 @@
 fusret power-up from 0 V, supply order
-* Run with ngspice -b supply_order.sp in a folder holding cells.spice of the corner
-* and the kit's .spiceinit (PDK=ihp-sg13g2). The ss, 0 C and ff, 85 C runs swap the
-* model sections, .temp, vdd and vret with scripts/recorded_corner.sh, and vret_first=0
-* gives the datasheet order; scripts/recorded_figures.py supply takes the figures.
+* Run with ngspice -b supply_order.sp, PDK=ihp-sg13g2, in a folder holding copies of spice/*.sp,
+* build/ctrl/fusret_ctrl.sp and the kit's .spiceinit. The ss, 0 C and ff, 85 C decks were written from
+* this one by scripts/recorded_corner.sh, with vret_first=0 for the datasheet order, and
+* scripts/recorded_figures.py supply read the runs.
 
-* models at the tt corner
+* load the tt models
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -16,257 +16,37 @@ fusret power-up from 0 V, supply order
 .param vdd=1.2 vret=0.7
 .option seed=1
 
-* kit cells and leaf blocks
-.include cells.spice
+* include the kit cells, the blocks and the sequencer
+.include sg13g2_stdcell.spice
+.include bitcell.sp
+.include precharge.sp
+.include write_driver.sp
+.include sense_amp.sp
+.include row_decoder.sp
+.include timing.sp
+.include power_switch.sp
+.include column.sp
+.include column_load.sp
+.include fusret.sp
+.include fusret_ctrl.sp
 
-* macro hierarchy and sequencer
-.subckt fusret clk rst_n ce we ret addr0 addr1 addr2 addr3  din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15  dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15  ready vdd vret vss
-Xctrl clk rst_n ce we ret addr0 addr1 addr2 addr3  din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15  q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15  a0 a1 a2 a3  d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15  clk_acc wr ha_n hr_n hp_n hp2_n iso ready  dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15  vdd vss fusret_ctrl
-Xswitch vdd vret vdda vddp ha_n hr_n hp_n hp2_n power_switch
-Xdecap0 vss vddp vss vss sg13_lv_nmos w=10u l=10u
-Xdecap1 vss vddp vss vss sg13_lv_nmos w=10u l=10u
-Xdecap2 vss vddp vss vss sg13_lv_nmos w=10u l=10u
-Xtiming clk_acc wr pre_n wl_en se wr_en vddp vss timing
-Xdecoder a0 a1 a2 a3 wl_en iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss row_decoder
-Xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d0 q0 vdda vddp vss column
-Xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d1 q1 vdda vddp vss column_load
-Xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d2 q2 vdda vddp vss column_load
-Xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d3 q3 vdda vddp vss column_load
-Xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d4 q4 vdda vddp vss column_load
-Xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d5 q5 vdda vddp vss column_load
-Xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d6 q6 vdda vddp vss column_load
-Xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d7 q7 vdda vddp vss column_load
-Xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d8 q8 vdda vddp vss column_load
-Xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d9 q9 vdda vddp vss column_load
-Xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d10 q10 vdda vddp vss column_load
-Xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d11 q11 vdda vddp vss column_load
-Xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d12 q12 vdda vddp vss column_load
-Xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d13 q13 vdda vddp vss column_load
-Xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d14 q14 vdda vddp vss column_load
-Xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se wr_en iso d15 q15 vdda vddp vss column_load
-Cwire_wl0 wl0 vss 7.5f
-Cwire_wl1 wl1 vss 7.5f
-Cwire_wl2 wl2 vss 7.5f
-Cwire_wl3 wl3 vss 7.5f
-Cwire_wl4 wl4 vss 7.5f
-Cwire_wl5 wl5 vss 7.5f
-Cwire_wl6 wl6 vss 7.5f
-Cwire_wl7 wl7 vss 7.5f
-Cwire_wl8 wl8 vss 7.5f
-Cwire_wl9 wl9 vss 7.5f
-Cwire_wl10 wl10 vss 7.5f
-Cwire_wl11 wl11 vss 7.5f
-Cwire_wl12 wl12 vss 7.5f
-Cwire_wl13 wl13 vss 7.5f
-Cwire_wl14 wl14 vss 7.5f
-Cwire_wl15 wl15 vss 7.5f
-Cwire_pre_n pre_n vss 7.5f
-Cwire_se se vss 7.5f
-Cwire_wr_en wr_en vss 7.5f
-Cwire_iso iso vss 7.5f
-Cwire_clk_acc clk_acc vss 3.0f
-Cwire_wr wr vss 3.0f
-Cwire_wl_en wl_en vss 3.0f
-Cwire_a0 a0 vss 3.0f
-Cwire_a1 a1 vss 3.0f
-Cwire_a2 a2 vss 3.0f
-Cwire_a3 a3 vss 3.0f
-Cwire_d0 d0 vss 3.0f
-Cwire_d1 d1 vss 3.0f
-Cwire_d2 d2 vss 3.0f
-Cwire_d3 d3 vss 3.0f
-Cwire_d4 d4 vss 3.0f
-Cwire_d5 d5 vss 3.0f
-Cwire_d6 d6 vss 3.0f
-Cwire_d7 d7 vss 3.0f
-Cwire_d8 d8 vss 3.0f
-Cwire_d9 d9 vss 3.0f
-Cwire_d10 d10 vss 3.0f
-Cwire_d11 d11 vss 3.0f
-Cwire_d12 d12 vss 3.0f
-Cwire_d13 d13 vss 3.0f
-Cwire_d14 d14 vss 3.0f
-Cwire_d15 d15 vss 3.0f
-Cwire_q0 q0 vss 3.0f
-Cwire_q1 q1 vss 3.0f
-Cwire_q2 q2 vss 3.0f
-Cwire_q3 q3 vss 3.0f
-Cwire_q4 q4 vss 3.0f
-Cwire_q5 q5 vss 3.0f
-Cwire_q6 q6 vss 3.0f
-Cwire_q7 q7 vss 3.0f
-Cwire_q8 q8 vss 3.0f
-Cwire_q9 q9 vss 3.0f
-Cwire_q10 q10 vss 3.0f
-Cwire_q11 q11 vss 3.0f
-Cwire_q12 q12 vss 3.0f
-Cwire_q13 q13 vss 3.0f
-Cwire_q14 q14 vss 3.0f
-Cwire_q15 q15 vss 3.0f
-.ends fusret
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15  pre_n se wr_en iso d q vdda vddp vss
-Xcell0 bl blb wl0 vdda vss bitcell
-Xcell1 bl blb wl1 vdda vss bitcell
-Xcell2 bl blb wl2 vdda vss bitcell
-Xcell3 bl blb wl3 vdda vss bitcell
-Xcell4 bl blb wl4 vdda vss bitcell
-Xcell5 bl blb wl5 vdda vss bitcell
-Xcell6 bl blb wl6 vdda vss bitcell
-Xcell7 bl blb wl7 vdda vss bitcell
-Xcell8 bl blb wl8 vdda vss bitcell
-Xcell9 bl blb wl9 vdda vss bitcell
-Xcell10 bl blb wl10 vdda vss bitcell
-Xcell11 bl blb wl11 vdda vss bitcell
-Xcell12 bl blb wl12 vdda vss bitcell
-Xcell13 bl blb wl13 vdda vss bitcell
-Xcell14 bl blb wl14 vdda vss bitcell
-Xcell15 bl blb wl15 vdda vss bitcell
-Xpre bl blb pre_n vddp precharge
-Xwrite bl blb d wr_en vddp vss write_driver
-Xsense bl blb se iso q vddp vss sense_amp
-Cwire_bl bl vss 10.5f
-Cwire_blb blb vss 10.5f
-.ends column
-.subckt column_load wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15  pre_n se wr_en iso d q vdda vddp vss
-Xcell0 bl blb wl0 vdda vss bitcell
-Xcell1 bl blb wl1 vdda vss bitcell
-Xcell2 bl blb wl2 vdda vss bitcell
-Xcell3 bl blb wl3 vdda vss bitcell
-Xcell4 bl blb wl4 vdda vss bitcell
-Xcell5 bl blb wl5 vdda vss bitcell
-Xcell6 bl blb wl6 vdda vss bitcell
-Xcell7 bl blb wl7 vdda vss bitcell
-Xcell8 bl blb wl8 vdda vss bitcell
-Xcell9 bl blb wl9 vdda vss bitcell
-Xcell10 bl blb wl10 vdda vss bitcell
-Xcell11 bl blb wl11 vdda vss bitcell
-Xcell12 bl blb wl12 vdda vss bitcell
-Xcell13 bl blb wl13 vdda vss bitcell
-Xcell14 bl blb wl14 vdda vss bitcell
-Xcell15 bl blb wl15 vdda vss bitcell
-Xpre bl blb pre_n vddp precharge
-Xwrite bl blb d wr_en vddp vss write_driver
-Xsense bl blb se iso q vddp vss sense_amp
-Cwire_bl bl vss 10.5f
-Cwire_blb blb vss 10.5f
-.ends column_load
-.subckt fusret_ctrl clk rst_n ce we ret addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6  din7 din8 din9 din10 din11 din12 din13 din14 din15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13  q14 q15 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 clk_acc wr ha_n hr_n  hp_n hp2_n iso ready dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11  dout12 dout13 dout14 dout15 vdd vss
-X_04_ _03_ ret vdd vss sg13g2_inv_1
-X_05_ isolate _00_ vdd vss sg13g2_inv_1
-X_06_ sleep _01_ vdd vss sg13g2_inv_1
-X_07_ _02_ ret _01_ vdd vss sg13g2_nor2b_1
-X_08_ accept ce _02_ vdd vss sg13g2_and2_1
-X_09_ write_accept ce we _02_ vdd vss sg13g2_and3_1
-X_10_ ready _01_ vdd vss sg13g2_buf_1
-X_11_ data0 clk_write din0 rst_n vdd vss sg13g2_dfrbpq_1
-X_12_ data1 clk_write din1 rst_n vdd vss sg13g2_dfrbpq_1
-X_13_ data2 clk_write din2 rst_n vdd vss sg13g2_dfrbpq_1
-X_14_ data3 clk_write din3 rst_n vdd vss sg13g2_dfrbpq_1
-X_15_ data4 clk_write din4 rst_n vdd vss sg13g2_dfrbpq_1
-X_16_ data5 clk_write din5 rst_n vdd vss sg13g2_dfrbpq_1
-X_17_ data6 clk_write din6 rst_n vdd vss sg13g2_dfrbpq_1
-X_18_ data7 clk_write din7 rst_n vdd vss sg13g2_dfrbpq_1
-X_19_ data8 clk_write din8 rst_n vdd vss sg13g2_dfrbpq_1
-X_20_ data9 clk_write din9 rst_n vdd vss sg13g2_dfrbpq_1
-X_21_ data10 clk_write din10 rst_n vdd vss sg13g2_dfrbpq_1
-X_22_ data11 clk_write din11 rst_n vdd vss sg13g2_dfrbpq_1
-X_23_ data12 clk_write din12 rst_n vdd vss sg13g2_dfrbpq_1
-X_24_ data13 clk_write din13 rst_n vdd vss sg13g2_dfrbpq_1
-X_25_ data14 clk_write din14 rst_n vdd vss sg13g2_dfrbpq_1
-X_26_ data15 clk_write din15 rst_n vdd vss sg13g2_dfrbpq_1
-X_27_ address0 clk_access addr0 rst_n vdd vss sg13g2_dfrbpq_1
-X_28_ address1 clk_access addr1 rst_n vdd vss sg13g2_dfrbpq_1
-X_29_ address2 clk_access addr2 rst_n vdd vss sg13g2_dfrbpq_1
-X_30_ address3 clk_access addr3 rst_n vdd vss sg13g2_dfrbpq_1
-X_31_ write clk_access we rst_n vdd vss sg13g2_dfrbpq_1
-X_32_ _01_ clk _03_ rst_n vdd vss sg13g2_dfrbpq_1
-X_33_ _00_ clk _02_ rst_n vdd vss sg13g2_dfrbpq_1
-Xg_address_0__u_driver a0 address0 vdd vss sg13g2_buf_4
-Xg_address_1__u_driver a1 address1 vdd vss sg13g2_buf_4
-Xg_address_2__u_driver a2 address2 vdd vss sg13g2_buf_4
-Xg_address_3__u_driver a3 address3 vdd vss sg13g2_buf_4
-Xg_data_0__u_driver d0 data0 vdd vss sg13g2_buf_2
-Xg_data_10__u_driver d10 data10 vdd vss sg13g2_buf_2
-Xg_data_11__u_driver d11 data11 vdd vss sg13g2_buf_2
-Xg_data_12__u_driver d12 data12 vdd vss sg13g2_buf_2
-Xg_data_13__u_driver d13 data13 vdd vss sg13g2_buf_2
-Xg_data_14__u_driver d14 data14 vdd vss sg13g2_buf_2
-Xg_data_15__u_driver d15 data15 vdd vss sg13g2_buf_2
-Xg_data_1__u_driver d1 data1 vdd vss sg13g2_buf_2
-Xg_data_2__u_driver d2 data2 vdd vss sg13g2_buf_2
-Xg_data_3__u_driver d3 data3 vdd vss sg13g2_buf_2
-Xg_data_4__u_driver d4 data4 vdd vss sg13g2_buf_2
-Xg_data_5__u_driver d5 data5 vdd vss sg13g2_buf_2
-Xg_data_6__u_driver d6 data6 vdd vss sg13g2_buf_2
-Xg_data_7__u_driver d7 data7 vdd vss sg13g2_buf_2
-Xg_data_8__u_driver d8 data8 vdd vss sg13g2_buf_2
-Xg_data_9__u_driver d9 data9 vdd vss sg13g2_buf_2
-Xg_delay_0__u_first first_chain1 sleep vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_0__u_second second_chain1 sleep_delayed vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_1__u_first first_chain2 first_chain1 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_1__u_second second_chain2 second_chain1 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_2__u_first first_chain3 first_chain2 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_2__u_second second_chain3 second_chain2 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_3__u_first first_chain4 first_chain3 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_3__u_second second_chain4 second_chain3 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_4__u_first first_chain5 first_chain4 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_4__u_second second_chain5 second_chain4 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_5__u_first first_chain6 first_chain5 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_5__u_second second_chain6 second_chain5 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_6__u_first first_chain7 first_chain6 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_6__u_second second_chain7 second_chain6 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_7__u_first first_chain8 first_chain7 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_7__u_second second_chain8 second_chain7 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_8__u_first sleep_delayed first_chain8 vdd vss sg13g2_dlygate4sd3_1
-Xg_delay_8__u_second sleep_delayed_twice second_chain8 vdd vss sg13g2_dlygate4sd3_1
-Xg_dout_0__u_gate dout0 isolate q0 vdd vss sg13g2_nor2b_2
-Xg_dout_10__u_gate dout10 isolate q10 vdd vss sg13g2_nor2b_2
-Xg_dout_11__u_gate dout11 isolate q11 vdd vss sg13g2_nor2b_2
-Xg_dout_12__u_gate dout12 isolate q12 vdd vss sg13g2_nor2b_2
-Xg_dout_13__u_gate dout13 isolate q13 vdd vss sg13g2_nor2b_2
-Xg_dout_14__u_gate dout14 isolate q14 vdd vss sg13g2_nor2b_2
-Xg_dout_15__u_gate dout15 isolate q15 vdd vss sg13g2_nor2b_2
-Xg_dout_1__u_gate dout1 isolate q1 vdd vss sg13g2_nor2b_2
-Xg_dout_2__u_gate dout2 isolate q2 vdd vss sg13g2_nor2b_2
-Xg_dout_3__u_gate dout3 isolate q3 vdd vss sg13g2_nor2b_2
-Xg_dout_4__u_gate dout4 isolate q4 vdd vss sg13g2_nor2b_2
-Xg_dout_5__u_gate dout5 isolate q5 vdd vss sg13g2_nor2b_2
-Xg_dout_6__u_gate dout6 isolate q6 vdd vss sg13g2_nor2b_2
-Xg_dout_7__u_gate dout7 isolate q7 vdd vss sg13g2_nor2b_2
-Xg_dout_8__u_gate dout8 isolate q8 vdd vss sg13g2_nor2b_2
-Xg_dout_9__u_gate dout9 isolate q9 vdd vss sg13g2_nor2b_2
-Xu_access_gate clk_access clk accept vdd vss sg13g2_lgcp_1
-Xu_array_logic array_off sleep sleep_delayed vdd vss sg13g2_or2_2
-Xu_clk_acc_driver clk_acc clk_pulse_buffered vdd vss sg13g2_buf_8
-Xu_clk_acc_stage clk_pulse_buffered clk_pulse vdd vss sg13g2_dlygate4sd1_1
-Xu_ha_driver ha_n array_off vdd vss sg13g2_buf_16
-Xu_hp2_driver hp2_n periphery_rest_off vdd vss sg13g2_buf_16
-Xu_hp_driver hp_n periphery_off vdd vss sg13g2_buf_8
-Xu_hr_driver hr_n retention_off vdd vss sg13g2_buf_16
-Xu_iso_driver iso isolate vdd vss sg13g2_buf_8
-Xu_periphery_logic periphery_off sleep sleep_delayed vdd vss sg13g2_or2_1
-Xu_periphery_rest_logic periphery_rest_off sleep sleep_delayed sleep_delayed_twice vdd vss sg13g2_or3_2
-Xu_pulse_gate clk_pulse clk accept vdd vss sg13g2_lgcp_1
-Xu_retention_logic retention_off sleep sleep_delayed vdd vss sg13g2_nand2_2
-Xu_wr_driver wr write vdd vss sg13g2_buf_4
-Xu_write_gate clk_write clk write_accept vdd vss sg13g2_lgcp_1
-.ends fusret_ctrl
 
-* supply order, 1 for vret first
+* choose the supply order
 .param vret_first=1
 .param ramp=100n first=10n second=1110n
 .param vret_start={first + (1 - vret_first)*(second - first)}
 .param vdd_start={first + vret_first*(second - first)}
 
-* supplies from 0 V
-* 100 ohm in series with the vdd source lets current pushed back into vdd lift the rail.
+* ramp the supplies from 0 V
+* Put 100 Ohm in series with the vdd source, so that current pushed back into vdd
+* lifts the rail.
 Vdd vdd_source 0 PWL(0 0 {vdd_start} 0 {vdd_start + ramp} {vdd})
 Rvdd vdd_source vdd 100
 Vret vret_source 0 PWL(0 0 {vret_start} 0 {vret_start + ramp} {vret})
 Rret vret_source vret 1k
 Vbench vbench 0 PWL(0 0 {vdd_start} 0 {vdd_start + ramp} {vdd})
 
-* reset held until 1.5 us, clock stopped, ret high
+* hold reset, stop the clock
 Vin_rst_n rst_n_source 0 PWL(0 0 1499.95n 0 1500.05n {vdd})
 Xdrv_rst_n rst_n rst_n_source vbench 0 sg13g2_buf_4
 Xdrv_ret ret vbench vbench 0 sg13g2_buf_4
@@ -279,7 +59,7 @@ Xdrv_addr2 addr2 zero_source vbench 0 sg13g2_buf_4
 Xdrv_addr3 addr3 zero_source vbench 0 sg13g2_buf_4
 Xdrv_zero zero zero_source vbench 0 sg13g2_buf_4
 
-* dout loads: 20 fF and a kit buffer input
+* load dout with 20 fF and a buffer
 Cload_dout0 dout0 0 20f
 Xload_dout0 dout_seen0 dout0 vbench 0 sg13g2_buf_1
 Cload_dout1 dout1 0 20f
@@ -313,21 +93,24 @@ Xload_dout14 dout_seen14 dout14 vbench 0 sg13g2_buf_1
 Cload_dout15 dout15 0 20f
 Xload_dout15 dout_seen15 dout15 vbench 0 sg13g2_buf_1
 
-* macro
+* place the macro
 Xdut clk rst_n ce zero ret addr0 addr1 addr2 addr3
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + ready vdd vret 0 fusret
 
-* Every node starts at 0 V, so no .ic is given.
-.option klu method=gear
+* Tighten reltol, because at the default the ss run stops mid-ramp
+* with a timestep too small on vdd.
+.option klu method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(vdd_source) v(vdd) v(vret_source) v(vret) v(xdut.vdda) v(xdut.vddp) i(vdd) i(vret) v(rst_n) v(xdut.xctrl.sleep) v(xdut.ha_n) v(xdut.hr_n) v(xdut.hp_n) v(xdut.hp2_n) v(xdut.iso)
+
+* start every node at 0 V
 tran 0.1n 1700n 0 2n uic
 
-* waveforms for the figures
+* write waveforms for the figures
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd_source) v(vdd) v(vret_source) v(vret) v(xdut.vdda) v(xdut.vddp) i(vdd) i(vret) v(rst_n) v(xdut.xctrl.sleep) v(xdut.ha_n) v(xdut.hr_n) v(xdut.hp_n) v(xdut.hp2_n) v(xdut.iso)
