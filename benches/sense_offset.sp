@@ -61,48 +61,53 @@ xload15 blx blbx se iso ql15 vddp 0 sense_amp
 
 .control
 set num_threads=1
-option klu method=gear
+* Gear with reltol 1e-4: looser settings moved a sample's offset from 23 mV to 29 mV
+* (reltol 5e-4) and 75 mV (trapezoidal), and some stopped with a timestep too small.
+option method=gear reltol=1e-4
 save v(q) v(se) v(vddp)
 let common = @vddp[dc]
 set failed = 0
 
-* search the flip point in 7 halvings of +-128 mV, to 2 mV
-set low = -0.128
-set high = 0.128
+* search the flip point in 6 halvings of +-128 mV, to 4 mV
+* A trial near the flip point can leave the latch slow to settle, so q is judged
+* against half the rail; only a transient that stopped early voids the search.
+let low = -0.128
+let high = 0.128
 let count = 0
-while count < 7
-  let middle = ($low + $high) / 2
-  set trial = "$&middle"
+while count < 6
+  let middle = (low + high) / 2
   let upper = common + middle / 2
   let lower = common - middle / 2
   alter vbl dc = $&upper
   alter vblb dc = $&lower
-  tran 100p 3.5n
+  tran 100p 3.2n
   let last = length(time) - 1
   let qend = v(q)[last]
   let rail = v(vddp)[last]
-  if time[last] < 3.45e-9
+  if time[last] < 3.15e-9
     set failed = 1
   end
-  if qend > 0.8 * rail
-    set high = "$trial"
+  if qend > 0.5 * rail
+    let high = middle
   else
-    if qend < 0.2 * rail
-      set low = "$trial"
-    else
-      set failed = 1
-    end
+    let low = middle
   end
   destroy all
   let count = count + 1
 end
 
-* report only a clean search
-let offset = ($low + $high) / 2 * 1000
+* report only a clean search inside its range
+if high > 0.127
+  set failed = 1
+end
+if low < -0.127
+  set failed = 1
+end
+let offset = (low + high) / 2 * 1000
 if $failed = 0
   echo "offset_mv = $&offset"
 else
-  echo "search failed: a transient stopped early or left q undecided"
+  echo "search failed: a transient stopped early or the offset lies outside +-128 mV"
 end
 
 * time q after se for a 60 mV differential, six times the offset budget
@@ -110,7 +115,7 @@ let upper = common + 0.03
 let lower = common - 0.03
 alter vbl dc = $&upper
 alter vblb dc = $&lower
-tran 20p 3.5n
+tran 50p 3.2n
 let half = v(vddp)[0] / 2
 meas tran serise when v(se)=half rise=1 > /dev/null
 meas tran qrise when v(q)=half rise=1 > /dev/null

@@ -119,7 +119,9 @@ def main():
     cell_nodes = [f"v(xdut.xcol{bit}.xcell{word}.q)" for bit in range(seq.BITS) for word in range(seq.WORDS)]
     lines += [
         "",
-        ".option klu method=gear",
+        "* Gear with reltol 1e-4: at the default the ss run stopped with a timestep too small",
+        "* on the vret node during a read.",
+        ".option klu method=gear reltol=1e-4",
         "",
         ".control",
         "set num_threads=1",
