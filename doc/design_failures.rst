@@ -112,3 +112,24 @@ Undecided search steps
 A sense_offset transient that stopped with 'timestep too small' was read as a decision
 for 0. The bench now checks that each transient reached its end and that q is clearly
 decided, and prints no offset otherwise.
+
+Timestep too small in the ss macro and the offset search
+--------------------------------------------------------
+
+The first whole sign-off run lost all three ss runs of the macro bench: ngspice stopped at
+172 ns (and at 532 ns at 85 C) with a timestep too small on the vret node, during a read.
+KLU against the default solver, a larger iteration limit (itl4 = 40), a larger gmin and
+1 pF on the vret pin did not help; reltol = 1e-4 did, and the run then read every word.
+Seven of the 250 sense_offset runs stopped the same way, on an idle buffer node of the
+bench, when the latch fired. In that bench the tolerance also moved the measured offset of
+one sample: 75 mV with trapezoidal integration, 29 mV with Gear at reltol 5e-4 and 23 mV
+at 1e-4. Both benches now run Gear at reltol 1e-4, which costs the macro about half as
+much time again.
+
+Offset search read metastable trials as failures
+------------------------------------------------
+
+The sense_offset search voided a sample whenever q ended between 20% and 80% of the rail.
+A trial close to the flip point leaves the latch slow to settle, so a sample whose offset
+lay near a trial value was lost. q is now judged against half the rail, and only a
+transient that stopped early, or an offset outside the search range, voids the sample.
