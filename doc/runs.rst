@@ -8,6 +8,10 @@ table.
 Macro bench at every corner
 ---------------------------
 
+These runs were made with three 10 um by 10 um decoupling caps on vddp and the default
+tolerance. The sign-off figures with the blocks as committed are in the README and the
+datasheet.
+
 The macro bench was run once at each corner of the sign-off configuration, one ngspice
 process each, from the deck that ``signoff sim signoff/fusret.toml macro --corner tt --at
 temp=25 --samples 0`` wrote, with the corner's model sections, supply, retention rail and
