@@ -87,6 +87,14 @@ write cycles and 900 in the 180 ns of the clock-stopped dwell, where the 200 ps 
 holds. An earlier tt run of the same bench with a 50 ps limit took about 16 CPU minutes
 and gave the same pass (read access 2.52 ns with the earlier, slower timing chain).
 
+Macro bench in the whole sign-off run
+-------------------------------------
+
+With reltol 1e-4 the tt macro run of the whole sign-off run started at 06:40 UTC had 8,632
+time points over 570 ns, 425 a cycle in the alternating read and write cycles, and took
+17.5 minutes of wall time on a machine whose eight cores were all busy with the other
+runs. The whole run took 2,067 s.
+
 KLU against the default solver
 ------------------------------
 
