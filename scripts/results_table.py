@@ -26,8 +26,9 @@ def block(table, verdict_text, stamp):
     lines = [
         BEGIN,
         f"From `signoff run signoff/fusret.toml` of {stamp:%Y-%m-%d %H:%M} UTC, whose verdict was "
-        f"{verdict_text.split()[0]} {verdict_text.split()[1]}. Every figure is from the schematic; "
-        "Where gives the corner, temperature and mismatch sample of the worst value.",
+        f"SIGNOFF {verdict_text}: every failure is an open item of signoff/pending. Every figure is "
+        "from the schematic, and Where gives the corner, temperature and mismatch samples of the "
+        "worst value.",
         "",
         table.strip(),
         END,

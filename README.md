@@ -22,10 +22,35 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-No sign-off run has been recorded yet.
+From `signoff run signoff/fusret.toml` of 2026-12-24 07:54 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Every figure is from the schematic, and Where gives the corner, temperature and mismatch samples of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| clock edge to latched output data, slow corner, 1.08 V, with the column extracted | at most 5 | 2.958 | ns | ss temp=85 | 2.7867 | 2.958 | met on the schematic |
+| retention exit command to the first correct read, stored pattern intact, every corner | at most 50 | 41.815 | ns | ss | 40.526 | 41.815 | met on the schematic |
+| typical, 1.2 V, 50 MHz, alternating read and write | at most 0.3 | 0.15935 | mW | tt | 0.15935 | 0.15935 | met on the schematic |
+| read SNM at 1.32 V, fast corners, mean - 3 sigma under mismatch | at least 80 | 127.67 | mV | ff temp=85, 3sigma of 30 samples | 127.67 | 230.31 | met on the schematic |
+| hold SNM on the retention rail at 0.67 V, every corner, mean - 3 sigma under mismatch | at least 60 | 156.43 | mV | fs temp=0 vret=0.67, 3sigma of 30 samples | 156.43 | 272.6 | met on the schematic |
+| array-rail current / 256 in retention at 0.73 V, fast corner, 85 C, worst stored pattern | at most 2 | 0.827 | nA | ff vret=0.73 | 0.827 | 0.827 | met on the schematic |
+| real-number model read access against the transistors, typical corner | at most 15 |  | % |  |  |  | not measured |
+| bitline differential at sense enable, mean under mismatch (budget 150 mV; binding through bl_margin) | at least 150 | 462.74 | mV | ss, mean of 30 samples | 462.74 | 1072.6 | met on the schematic (stretch) |
+| bitline differential at sense enable, sigma under mismatch (budget 20 mV; binding through bl_margin) | at most 20 | 50.927 | mV | sf, sigma of 30 samples | 28.407 | 50.927 | missed on the schematic (stretch) |
+| sense amplifier offset sigma (budget 10 mV; binding through bl_margin) | at most 10 | 23.764 | mV | ff, sigma of 50 samples | 17.628 | 23.764 | missed on the schematic (stretch) |
+| self-checking bench of the sequencer around the real-number model | at most 0 |  | failures |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| routing violations of the sequencer in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| stretch: retention leakage per bit at 0.73 V, fast corner, 85 C | at most 1 | 0.827 | nA | ff vret=0.73 | 0.827 | 0.827 | met on the schematic (stretch) |
+| stretch: hold SNM at 0.6 V, every corner, mean - 3 sigma under mismatch | at least 40 | 123.6 | mV | fs temp=0 vret=0.6, 3sigma of 30 samples | 123.6 | 241.41 | met on the schematic (stretch) |
+| word lines wrong over all 16 addresses, with wl_en low and with iso high, every corner | at most 0 | 0 | word lines | tt | 0 | 0 | met on the schematic |
+| lowest vddp from wl_en rising to q valid, below vdd, every read, every corner | at most 5 | 6.7758 | % | ff | 5.4407 | 6.7758 | missed on the schematic |
+| vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.1007 | mV | ff | 0.0082653 | 0.1007 | met on the schematic |
 <!-- results:end -->
 
-The table is written by `python3 scripts/results_table.py` from the last `signoff run`. Every figure in it comes from the schematic (transistors with estimated wire loads); no block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The table is written by `python3 scripts/results_table.py` from the last `signoff run`. Read access is still to be judged on the extracted column, and the rows that show no figure (the model, the logic bench and the stock flow) are not built yet; signoff/pending lists them with every other open item. Every figure in it comes from the schematic (transistors with estimated wire loads); no block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
 ## Getting started
 
