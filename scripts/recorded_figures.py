@@ -35,39 +35,48 @@ def both_headers_on(waves, start_ns=0.0, stop_ns=None):
 
 
 def read_cells(path):
+    """Rows of cells.txt: 'vdda TIME VOLTS' and 'cell TIME BIT WORD VOLTS', nothing else."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: missing")
     rows = []
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if fields and fields[0] in ("vdda", "cell"):
-            rows.append(fields)
+        if not fields or fields[0] == "check":
+            continue
+        if {"vdda": 3, "cell": 5}.get(fields[0]) != len(fields):
+            raise CheckError(f"{path}:{number}: unreadable row {line!r}")
+        rows.append(fields)
     if not rows:
         raise CheckError(f"{path}: no cell rows")
     return rows
 
 
 def cell_errors(rows):
-    """Cell nodes against the initial pattern at each check time; a missing value counts."""
+    """Cell nodes against the initial pattern at each check time; every cell once a time."""
     words = seq.initial_words()
     try:
         vdda = {row[1]: float(row[2]) for row in rows if row[0] == "vdda"}
-    except (IndexError, ValueError) as error:
+    except ValueError as error:
         raise CheckError(f"vdda at a cell check was not measured ({error})") from error
     errors = {moment: 0 for moment in vdda}
-    seen = {moment: 0 for moment in vdda}
+    seen = set()
     for row in rows:
         if row[0] != "cell":
             continue
-        moment, bit, word = row[1], int(row[2]), int(row[3])
-        seen[moment] += 1
-        expected = (words[word] >> bit) & 1
         try:
-            level = 1 if float(row[4]) > vdda[moment] / 2 else 0
-        except (IndexError, ValueError):
-            level = 1 - expected
-        errors[moment] += level != expected
-    for moment, count in seen.items():
-        if count != seq.WORDS * seq.BITS:
-            raise CheckError(f"{count} cells at {moment}, expected {seq.WORDS * seq.BITS}")
+            moment, bit, word, volts = row[1], int(row[2]), int(row[3]), float(row[4])
+        except ValueError as error:
+            raise CheckError(f"unreadable cell row {row} ({error})") from error
+        if moment not in vdda or (moment, bit, word) in seen:
+            raise CheckError(f"cell bit {bit} word {word} at {moment} is unexpected or repeated")
+        seen.add((moment, bit, word))
+        expected = (words[word] >> bit) & 1
+        errors[moment] += (1 if volts > vdda[moment] / 2 else 0) != expected
+    wanted = {(moment, bit, word) for moment in vdda
+              for bit in range(seq.BITS) for word in range(seq.WORDS)}
+    if seen != wanted:
+        raise CheckError(f"{len(wanted - seen)} cells missing from the check")
     return errors, vdda
 
 
