@@ -22,7 +22,7 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/fusret.toml` of 2026-12-24 07:54 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Every figure is from the schematic, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/fusret.toml` of 2026-12-24 08:30 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Every figure is from the schematic, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
