@@ -26,10 +26,4 @@ Xpre bl blb pre_n vddp precharge
 Xwrite bl blb d wr_en vddp vss write_driver
 Xsense bl blb se iso q vddp vss sense_amp
 
-* bitline wire, simulation only
-* About 70 um of Metal2 beside its twin at 0.15 fF/um. These two estimates
-* are omitted for LVS and replaced by the extraction once the column is drawn.
-Cwire_bl bl vss 10.5f
-Cwire_blb blb vss 10.5f
-
 .ends column
