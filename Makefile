@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fusret.toml
 
-.PHONY: all setup netlists benches tables test unit signoff macro clean
+.PHONY: all setup netlists benches tables plots test unit signoff macro clean
 
 all: ctrl netlists benches
 
@@ -31,6 +31,12 @@ benches/bitline.sp benches/retention.sp: scripts/gen_benches.py
 tables:
 	$(PYTHON) scripts/sizing_tables.py
 
+# Datasheet plots from fresh runs
+plots: setup all
+	$(PYTHON) scripts/sizing_tables.py
+	signoff sim $(SIGNOFF_CONFIG) read_snm --corner ff --at temp=85 --samples 0 --out build/plots/read_snm
+	$(PYTHON) scripts/plot_sizing.py --butterfly build/plots/read_snm/spec/read_snm/ff_temp_85.0
+
 # Unit tests of the scripts and the sequencer
 unit: all
 	$(PYTHON) -m pytest -q tests
@@ -44,9 +50,16 @@ signoff: all
 test: setup unit signoff
 
 # Macro bench at the typical corner
+# The report is printed whenever the bench ran; rows are judged by make test alone,
+# so a missed row does not stop this target.
+MACRO_OUT := build/macro
+
 macro: setup all
-	signoff sim $(SIGNOFF_CONFIG) macro --corner tt --at temp=25 --samples 0
-	cat build/signoff/fusret.sim.macro/spec/macro/tt*/post.log
+	@status=0; signoff sim $(SIGNOFF_CONFIG) macro --corner tt --samples 0 --out $(MACRO_OUT) || status=$$?; \
+	log=$$(ls $(MACRO_OUT)/spec/macro/tt*/post.log 2>/dev/null | head -n 1); \
+	if [ -z "$$log" ]; then echo "macro: the bench did not run (signoff sim exit $$status)" >&2; exit 1; fi; \
+	echo "macro: report of $$log"; cat "$$log"; \
+	echo "macro: signoff sim exited $$status; make test judges the rows"
 
 clean:
 	rm -rf build

@@ -115,6 +115,7 @@ def read_checks(waves, vdd):
     wakes = seq.wake_edges()
     first_reads = {first for _, first, _ in wakes}
     errors = 0
+    missing = 0
     access = []
     previous = 0
     report = [f"write E{index} word {command['addr']:x}: {command['data']:04x}"
@@ -135,14 +136,17 @@ def read_checks(waves, vdd):
         edge = clock_rise(waves, times[index], vdd)
         for bit in range(seq.BITS):
             new = (expected >> bit) & 1
-            if new == (previous >> bit) & 1:
+            if new == (previous >> bit) & 1 or new != (seen >> bit) & 1:
                 continue
             t = crossing(waves, f"v(dout{bit})", vdd / 2, edge, rising=bool(new))
             if t is None or t > end:
+                missing += 1
+                report.append(f"read E{index} dout{bit}: no {'rising' if new else 'falling'} edge"
+                              " inside the cycle")
                 continue
             access.append((t - edge, index, bit, t))
-        previous = expected
-    return errors, access, report
+        previous = seen
+    return errors, missing, access, report
 
 
 def cell_checks(rows):
@@ -249,10 +253,12 @@ def figures(folder):
     waves = load_waves(folder / "waves.txt")
     if waves["time"][-1] < seq.stop_time() - 0.01:
         raise CheckError(f"run stopped at {waves['time'][-1]:.2f} ns of {seq.stop_time():.1f}")
-    read_errors, access, report = read_checks(waves, vdd)
+    read_errors, missing_edges, access, report = read_checks(waves, vdd)
     cell_errors = cell_checks(read_rows(folder / "cells.txt", {"cell": 5, "vdda": 3}))
-    result = {"errors": read_errors + cell_errors, "read_errors": read_errors,
-              "cell_errors": cell_errors}
+    # A dout bit that reaches its value without an edge inside its cycle moved
+    # before the clock edge or never moved, so it counts as a wrong bit.
+    result = {"errors": read_errors + cell_errors + missing_edges, "read_errors": read_errors,
+              "cell_errors": cell_errors, "missing_edges": missing_edges}
     if result["errors"] == 0:
         result["read_access_ns"] = max(entry[0] for entry in access)
         result["wake_ns"] = max(wake_times(waves, access, vdd))

@@ -4,7 +4,7 @@ set -euo pipefail
 
 # Python packages the scripts and tests import
 echo "setup: python packages"
-python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
+python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib gdstk
 
 # Tools the build and benches call; they come with the machine image
 echo "setup: tools"

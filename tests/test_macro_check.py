@@ -334,6 +334,23 @@ def test_late_bit_is_an_error(tmp_path):
     assert "read_access_ns" not in values
 
 
+@pytest.mark.parametrize("read, bit", [(4, 0), (16, 9)])
+def test_edge_before_the_clock_is_an_error(tmp_path, read, bit):
+    # dout reaches the right value 0.3 ns before its read edge, so no edge is timed
+    write_run(tmp_path, delays={(read, bit): -0.3})
+    values = figures(run_check(tmp_path))
+    assert values["read_errors"] == 0
+    assert values["missing_edges"] == 1
+    assert values["errors"] == 1
+    assert "read_access_ns" not in values
+
+
+def test_correct_run_finds_every_edge(tmp_path):
+    write_run(tmp_path)
+    values = figures(run_check(tmp_path))
+    assert values["missing_edges"] == 0
+
+
 @pytest.mark.parametrize("edge", [edge for edge, _ in seq.cell_check_times()])
 def test_wrong_cell(tmp_path, edge):
     write_run(tmp_path, cells=cell_rows(flips={(edge, 3, 0xA)}))
