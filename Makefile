@@ -55,7 +55,7 @@ test: setup unit signoff
 MACRO_OUT := build/macro
 
 macro: setup all
-	@status=0; signoff sim $(SIGNOFF_CONFIG) macro --corner tt --samples 0 --out $(MACRO_OUT) || status=$$?; \
+	@status=0; signoff sim $(SIGNOFF_CONFIG) macro --corner tt --at temp=25 --samples 0 --out $(MACRO_OUT) || status=$$?; \
 	log=$$(ls $(MACRO_OUT)/spec/macro/tt*/post.log 2>/dev/null | head -n 1); \
 	if [ -z "$$log" ]; then echo "macro: the bench did not run (signoff sim exit $$status)" >&2; exit 1; fi; \
 	echo "macro: report of $$log"; cat "$$log"; \

@@ -13,14 +13,16 @@
 Xpu_q  q  qb vdda vdda sg13_hv_pmos w=0.30u l=0.40u ng=1 as=0.057p ad=0.102p ps=0.68u pd=1.28u
 Xpu_qb qb q  vdda vdda sg13_hv_pmos w=0.30u l=0.40u ng=1 as=0.057p ad=0.102p ps=0.68u pd=1.28u
 
-* pull-downs, cell ratio 2.75
-* Width set by read SNM at ff, 85 C under mismatch, the worst read corner.
+* pull-downs, cell ratio 2.25
+* Width set by read SNM at ff, 85 C under mismatch, the worst read corner:
+* 107 mV at 0.45 um (mean - 3 sigma, 30 samples) against 80 mV, a margin of
+* 27 mV that covers a 30-sample sigma reading 28% low; 0.40 um left 94 mV.
 * Minimum length leaks least at ff, 85 C, 0.73 V (1.25 nA/um against 9.7 nA/um at 0.5 um),
 * because halo implants lower the threshold of longer lv devices.
 * Drain on the storage node shared with the access device, source on the vss contact shared
 * with the mirrored neighbour.
-Xpd_q  q  qb vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1045p ad=0.1045p ps=0.93u pd=0.93u
-Xpd_qb qb q  vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.1045p ad=0.1045p ps=0.93u pd=0.93u
+Xpd_q  q  qb vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.0855p ad=0.0855p ps=0.83u pd=0.83u
+Xpd_qb qb q  vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.0855p ad=0.0855p ps=0.83u pd=0.83u
 
 * access devices
 * Narrow to keep the cell ratio up and bitline leakage low, short for read current.

@@ -27,9 +27,9 @@ Xpc y c vddp vddp sg13_lv_pmos w={wp} l=0.13u
 * delay pair, long channel
 * L = 0.5 um gives about 0.26 ns a pair at tt and tracks the cell's
 * lv devices over process, so se placement follows the read current.
-.subckt timing_pair a y vddp vss
-X1 a m vddp vss timing_inv wn=0.3u wp=0.6u l=0.5u
-X2 m y vddp vss timing_inv wn=0.3u wp=0.6u l=0.5u
+.subckt timing_pair a y vddp vss l=0.5u
+X1 a m vddp vss timing_inv wn=0.3u wp=0.6u l={l}
+X2 m y vddp vss timing_inv wn=0.3u wp=0.6u l={l}
 .ends timing_pair
 
 .subckt timing clk_acc wr pre_n wl_en se wr_en vddp vss
@@ -44,10 +44,12 @@ Xwr1 wr wr_b vddp vss timing_inv
 * clk_acc, so the word-line enable follows one pair later.
 Xd1 start tap1 vddp vss timing_pair
 
-* bitline development, one pair
-* The cell discharges about 20 fF of bitline at 40 to 60 uA, so one pair
-* after the word line gives several hundred millivolts at every corner.
-Xd3 tap1 tap2 vddp vss timing_pair
+* bitline development, one shorter pair
+* Placed for the bitline margin at sf, 0 C, where the cell is slowest
+* against the chain: about 0.17 ns from word line to se gives 205 mV there
+* and 560 mV at ff. L = 0.35 um gave 134 mV at sf, and the differential
+* falls steeply below it because the word line is still rising.
+Xd3 tap1 tap2 vddp vss timing_pair l=0.4u
 
 * sense and latch, three pairs
 * Sets the end of the word-line pulse: four pairs in all, which a write
@@ -61,8 +63,13 @@ Xend tap3 tap3_b vddp vss timing_inv wn=0.6u wp=1.2u
 Xpre1 start tap3_b pre_b vddp vss timing_nand2 wn=1.2u wp=1.2u
 Xpre2 pre_b pre_n vddp vss timing_inv wn=2u wp=6u
 
+* read word line ends at se
+* The latch has the differential once se rises, so the cell stops pulling
+* the bitline there rather than at tap3, which keeps the read swing small.
+Xcut tap2 wr_b cut_b vddp vss timing_nand2 wn=0.6u wp=0.6u
+
 * word-line enable into the decoder's 16 nand gates
-Xwle1 tap1 tap3_b wle_b vddp vss timing_nand2 wn=0.9u wp=0.9u
+Xwle1 tap1 tap3_b cut_b wle_b vddp vss timing_nand3 wn=1.35u wp=0.9u
 Xwle2 wle_b wl_en vddp vss timing_inv wn=1u wp=2u
 
 * sense enable: 16 latch tails and 7.5 fF of wire, reads only
