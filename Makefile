@@ -8,6 +8,7 @@ SIGNOFF_CONFIG := signoff/fusret.toml
 all: ctrl netlists benches
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # Install the packages the build and tests use
 setup:

@@ -11,13 +11,21 @@ WORDS = 16
 BITS = 16
 ROW_WIRE_FF = 7.5
 
-# Bit 0 of the bitline bench, which takes the drawn column's extraction once
-# the column has its layout in the sign-off configuration
-BIT0_CELL = "column_load"
+# Bit 0 is the drawn column, which the sign-off configuration simulates from
+# its flat extraction, so its cell nodes are xcell0_q rather than xcell0.q
+BIT0_CELL = "column"
+BIT0_EXTRACTED = True
 
 
 def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width))
+
+
+def cell_node(prefix, column, word, node):
+    """A storage node; the extraction of bit 0 is flat, so its hierarchy is joined by '_'."""
+    if column == 0 and BIT0_EXTRACTED:
+        return f"{prefix}xcol0.xcell{word}_{node}"
+    return f"{prefix}xcol{column}.xcell{word}.{node}"
 
 
 def cell_ic(column, states, rail, prefix=""):
@@ -25,8 +33,8 @@ def cell_ic(column, states, rail, prefix=""):
     lines = []
     items = []
     for word, one in enumerate(states):
-        node = f"{prefix}xcol{column}.xcell{word}"
-        items.append(f"v({node}.q)={{{one}*{rail}}} v({node}.qb)={{{1 - one}*{rail}}}")
+        q, qb = (cell_node(prefix, column, word, node) for node in ("q", "qb"))
+        items.append(f"v({q})={{{one}*{rail}}} v({qb})={{{1 - one}*{rail}}}")
     for start in range(0, len(items), 4):
         lines.append(".ic " + " ".join(items[start:start + 4]))
     return lines
@@ -138,7 +146,7 @@ def bitline():
         "",
         ".control",
         "set num_threads=1",
-        "save v(vddp) v(se) v(wl0) v(wl_en) v(xcol0.bl) v(xcol0.blb) v(q0) v(pre_n)",
+        "save v(vddp) v(se) v(wl0) v(wl_en) v(xcol0.bl) v(xcol0.blb) v(q0) v(pre_n) i(vddp)",
         "tran 10p 3.5n uic",
         "",
         "* differential at sense enable, bit 0 reading 0",
@@ -149,7 +157,12 @@ def bitline():
         "meas tran bl_at_se find v(xcol0.bl) when v(se)=$&half rise=1 td=1n",
         "meas tran blb_at_se find v(xcol0.blb) when v(se)=$&half rise=1 td=1n",
         "meas tran q_end find v(q0) at=3.4n",
+        "meas tran t_wl_en when v(wl_en)=$&half rise=1 td=1n",
+        "let t_sense_end = t_se + 0.5e-9",
+        "meas tran charge_window integ i(vddp) from=t_wl_en to=t_sense_end",
         "let diff = (blb_at_se - bl_at_se) * 1000",
+        "let charge_fc = -charge_window * 1e15",
+        "echo \"sense_charge_fc = $&charge_fc\"",
         "let wl_to_se = (t_se - t_wl) * 1e9",
         "let clk_to_wl = (t_wl - 1.05e-9) * 1e9",
         "echo \"diff_mv = $&diff\"",

@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import macro_sequence as seq  # noqa: E402
+import macro_sequence  # noqa: E402
+
+seq = macro_sequence.MACRO
 
 SAMPLE_BEFORE_EDGE_NS = 0.5
 Q_VALID_AFTER_SE_NS = 0.5
@@ -261,13 +263,21 @@ def figures(folder):
               "cell_errors": cell_errors, "missing_edges": missing_edges}
     if result["errors"] == 0:
         result["read_access_ns"] = max(entry[0] for entry in access)
-        result["wake_ns"] = max(wake_times(waves, access, vdd))
+        if seq.timed_wake:
+            result["wake_ns"] = max(wake_times(waves, access, vdd))
     result.update(power_figures(waves, vdd, vret))
     result.update(rail_figures(waves, vdd))
     return result, report
 
 
 def main():
+    global seq
+    name = sys.argv[1] if len(sys.argv) > 1 else "macro"
+    if name not in macro_sequence.SEQUENCES or len(sys.argv) > 2:
+        print(f"macro_check: usage: macro_check.py [{'|'.join(macro_sequence.SEQUENCES)}]",
+              file=sys.stderr)
+        return 2
+    seq = macro_sequence.SEQUENCES[name]
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("macro_check: SIGNOFF_DIR is not set", file=sys.stderr)
