@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fusret.toml
+COLUMN_CONFIG := signoff/column.toml
 
-.PHONY: all setup netlists benches tables plots test unit signoff macro clean
+.PHONY: all setup netlists benches tables plots crossings test unit signoff macro clean
 
-all: ctrl netlists benches
+all: ctrl netlists benches layout
 
 include mk/ctrl.mk
 include mk/layout.mk
@@ -37,14 +38,22 @@ plots: setup all
 	$(PYTHON) scripts/sizing_tables.py
 	signoff sim $(SIGNOFF_CONFIG) read_snm --corner ff --at temp=85 --samples 0 --out build/plots/read_snm
 	$(PYTHON) scripts/plot_sizing.py --butterfly build/plots/read_snm/spec/read_snm/ff_temp_85.0
+	$(MAKE) layout
+	$(PYTHON) scripts/plot_layout.py build/layout/column.gds column doc/plots/column_layout.png
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup all layout
+	bash scripts/crossings.sh
 
 # Unit tests of the scripts and the sequencer
 unit: all
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off run, then the open items
+# Whole sign-off runs of both configurations, then the open items
 signoff: all
-	signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	status=0; \
+	signoff run $(COLUMN_CONFIG) || status=1; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Everything CI runs

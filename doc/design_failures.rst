@@ -126,6 +126,16 @@ one sample: 75 mV with trapezoidal integration, 29 mV with Gear at reltol 5e-4 a
 at 1e-4. Both benches now run Gear at reltol 1e-4, which costs the macro about half as
 much time again.
 
+The stop was run again with the first cut's blocks at ss, 0 C and the default
+tolerance. It came back at 172.36 ns, again naming vret, while se fired on the read of
+word F with the low bitline falling 0.4 V in 0.2 ns. v(vret) moved by 0.2 mV there, so
+the named node is only where the Newton iteration gave up. With 1 pF on vret the same
+deck ran past that read and stopped at 532.35 ns, on the next read at the same moment.
+The event is se firing onto a bitline pair that the cell had pulled almost to full
+swing. Once se was placed for the margin and the read word line ended at se, the ss,
+0 C macro run finished at the default tolerance, so the macro now runs at the default
+tolerance (doc/runs.rst has the comparison).
+
 Offset search read metastable trials as failures
 ------------------------------------------------
 
@@ -133,3 +143,55 @@ The sense_offset search voided a sample whenever q ended between 20% and 80% of 
 A trial close to the flip point leaves the latch slow to settle, so a sample whose offset
 lay near a trial value was lost. q is now judged against half the rail, and only a
 transient that stopped early, or an offset outside the search range, voids the sample.
+
+make macro stopped before its report
+------------------------------------
+
+`make macro` ran the bench through `signoff sim`, which exits non-zero whenever a row
+misses. The vddp droop missed, so make stopped before it printed the word report, after
+16 minutes. The target now prints the report whenever the bench ran and says how
+signoff sim exited. Only `make test` judges the rows.
+
+Read at nearly full swing
+-------------------------
+
+se waited a fixed pair of long-channel inverters after the word line, and the word line
+stayed on until the end of the cycle. The low bitline fell to about 0.1 V before se at
+tt (bit-0 differential 799 mV at tt, 999 mV at ff, 403 mV at ss), which cost read energy,
+vddp droop and access time. The read word line now ends when se rises, and se was
+moved earlier by shortening the channel of its delay pair. The differential falls
+steeply as se moves earlier, because the word line is still rising, so the pair was
+stepped in length (bitline bench, nominal, load-copy bitlines, before the gate that ends
+the word line was added to the pair's output, which later moved se about 60 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - delay pair L (um)
+     - differential at sf (mV)
+     - differential at ff (mV)
+   * - 0.25
+     - 12
+     -
+   * - 0.30
+     - 65
+     -
+   * - 0.35
+     - 134
+     - 434
+   * - 0.40
+     - 205
+     - 558
+
+The extracted bitline carries 12 fF of wiring against the 20.5 fF that the load copy's
+estimates present to a read with blb floating, so the drawn column's differential is
+larger than the schematic's at the same se. See doc/runs.rst for the figures on the
+extraction.
+
+Access edges that went uncounted
+--------------------------------
+
+scripts/macro_check.py skipped a dout bit whose expected edge it did not find inside the
+cycle, so read_access_ns could leave bits out unseen. Every bit whose value changes
+between two reads must now show its edge inside the cycle, and a bit that does not
+counts as an error (missing_edges), which also withholds read_access_ns.

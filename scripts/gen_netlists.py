@@ -46,6 +46,12 @@ def column_load(column_text):
     return banner("spice/column.sp") + body
 
 
+def decap_lines(ground):
+    """The MOS decoupling units on vddp."""
+    return [f"Xdecap{i} {ground} vddp {ground} {ground} sg13_lv_nmos w=100u l=1u ng=10"
+            for i in range(DECAP_UNITS)]
+
+
 def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width))
 
@@ -77,8 +83,7 @@ def fusret():
         "* About 1.3 pF each in ten 1 um fingers; they sit on the switched rail and leak",
         "* nothing in retention. Five units hold the droop when se fires to about 6.7% at ff.",
     ]
-    for i in range(DECAP_UNITS):
-        lines.append(f"Xdecap{i} vss vddp vss vss sg13_lv_nmos w=100u l=1u ng=10")
+    lines += decap_lines("vss")
     lines += [
         "",
         "* access timing and row decoder",

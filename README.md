@@ -12,10 +12,10 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
                     ▼
               timing ── pre_n wl_en se wr_en ──────────────┐
                     │                                      │
-              row_decoder ── wl[15:0] ──► 16 x column:     │
-                                           16 bitcell      │
-                                           precharge ◄─────┤
-                                           write_driver ◄──┤
+              row_decoder ── wl[15:0] ──► 16 x column:     │   bit 0: drawn column,
+                                           16 bitcell      │   simulated from its
+                                           precharge ◄─────┤   extraction; bits 1-15:
+                                           write_driver ◄──┤   schematic load copies
                                            sense_amp ◄─────┘ ── q ─► fusret_ctrl ─► dout[15:0]
 ```
 
