@@ -19,8 +19,10 @@ Xret vdda hr_n vret vdda sg13_hv_pmos w=20u l=0.45u ng=2
 Xper1 vddp hp_n vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 * periphery header, main fingers
-* 400 um gives about 60 ohm at ss, 0 C; the decoupling on vddp in fusret carries the
-* sense-window peaks, the header the cycle average.
-Xper2 vddp hp2_n vdd vdd sg13_hv_pmos w=400u l=0.45u ng=40
+* The sense-window droop is mostly the drop across this header while se fires, not
+* the charge taken from the decoupling: at ff, 85 C 400 um gave 7.0%, 800 um 4.8% and
+* 1000 um 4.2% against the 5% budget. Its leakage in retention flows into the unpowered
+* periphery, not into the array rail.
+Xper2 vddp hp2_n vdd vdd sg13_hv_pmos w=1000u l=0.45u ng=100
 
 .ends power_switch
