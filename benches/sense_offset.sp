@@ -8,12 +8,13 @@ vddp vddp 0 {vdd}
 vbench vbench 0 {vdd}
 
 * access clock and controls through kit buffers
-* iso is pulsed first so that every trial starts from q = 0.
+* iso starts high so that every trial starts from q = 0, and falls with the
+* clock edge, which saves the solver a separate edge.
 vclk clk_in 0 pulse(0 {vdd} 0.4n 100p 100p 4n 20n)
 xbclk clk_acc clk_in vbench 0 sg13g2_buf_4
 vwr wr_in 0 0
 xbwr wr wr_in vbench 0 sg13g2_buf_4
-viso iso_in 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+viso iso_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
 xbiso iso iso_in vbench 0 sg13g2_buf_4
 
 * timing block, se driver under test
@@ -26,65 +27,130 @@ cwwl wl_en 0 7.5f
 cwwr wr_en 0 7.5f
 
 * bitlines of the amplifier under test
-* The 30 fF bitlines are set through 1 MOhm, so during a decision the input
-* sees a floating bitline, kickback included, and a new differential needs
-* only an alter, not a re-parse.
+* The bitlines are set through 1 MOhm, so during a decision the input sees a
+* floating bitline, kickback included, and a new differential needs only an
+* alter, not a re-parse. Each has 30 fF to ground and 5 fF to the other.
 vbl blset 0 {vdd}
 vblb blbset 0 {vdd}
 rbl blset bl 1meg
 rblb blbset blb 1meg
 cbl bl 0 30f
 cblb blb 0 30f
+cblblb bl blb 5f
 
 * amplifier under test and its output load
-xdut bl blb se iso q vddp 0 sense_amp
+* Its se pin hangs on the driver through rse, and on vrep instead while the
+* search replays the recorded edge.
+rse se se_dut 1
+rrep se_rep se_dut 1e12
+vrep se_rep 0 pwl(0 0 1n 0)
+xdut bl blb se_dut iso q vddp 0 sense_amp
 cq q 0 10f
 
 * the other 15 amplifiers on se
+* One instance with m=15 stands for them. All fifteen see the same 100 mV input
+* and decide the same way, far from their flip point, so sharing one mismatch
+* draw leaves the se edge unchanged and saves solving fourteen copies.
 vblx blx 0 {vdd}
 vblbx blbx 0 {vdd-0.1}
-xload1 blx blbx se iso ql1 vddp 0 sense_amp
-xload2 blx blbx se iso ql2 vddp 0 sense_amp
-xload3 blx blbx se iso ql3 vddp 0 sense_amp
-xload4 blx blbx se iso ql4 vddp 0 sense_amp
-xload5 blx blbx se iso ql5 vddp 0 sense_amp
-xload6 blx blbx se iso ql6 vddp 0 sense_amp
-xload7 blx blbx se iso ql7 vddp 0 sense_amp
-xload8 blx blbx se iso ql8 vddp 0 sense_amp
-xload9 blx blbx se iso ql9 vddp 0 sense_amp
-xload10 blx blbx se iso ql10 vddp 0 sense_amp
-xload11 blx blbx se iso ql11 vddp 0 sense_amp
-xload12 blx blbx se iso ql12 vddp 0 sense_amp
-xload13 blx blbx se iso ql13 vddp 0 sense_amp
-xload14 blx blbx se iso ql14 vddp 0 sense_amp
-xload15 blx blbx se iso ql15 vddp 0 sense_amp
+xload blx blbx se iso qload vddp 0 sense_amp m=15
 
 .control
 set num_threads=1
 * Gear with reltol 1e-4: looser settings moved a sample's offset from 23 mV to 29 mV
 * (reltol 5e-4) and 75 mV (trapezoidal), and some stopped with a timestep too small.
-option method=gear reltol=1e-4
-save v(q) v(se) v(vddp)
+* Every run needs a fresh operating point. Direct Newton and gmin stepping
+* both fail or take 100 iterations more here, so source stepping is used.
+option method=gear reltol=1e-4 noopiter gminsteps=0
+save v(q) v(se_dut) v(vddp) v(bl)
 let common = @vddp[dc]
+let half = 0
+let live = 0
+let stop = 0
+let shift = 0
+let edge = 0
 set failed = 0
 
-* search the flip point in 6 halvings of +-128 mV, to 4 mV
-* A trial near the flip point can leave the latch slow to settle, so q is judged
-* against half the rail; only a transient that stopped early voids the search.
+* time q after se for a 60 mV differential, six times the offset budget
+let upper = common + 0.03
+let lower = common - 0.03
+alter vbl dc = $&upper
+alter vblb dc = $&lower
+tran 100p 3.2n
+let half = v(vddp)[0] / 2
+meas tran serise when v(se_dut)=half rise=1 > /dev/null
+meas tran qrise when v(q)=half rise=1 > /dev/null
+let delay = (qrise - serise) * 1e9
+echo "q_delay_ns = $&delay"
+
+* report the kickback as the largest dip of the high bitline
+meas tran blmin min v(bl) > /dev/null
+let kick = (upper - blmin) * 1000
+echo "kick_mv = $&kick"
+
+* record the se edge at the amplifier for the search
+* The trials replay it from 0.3 ns before se to twice the delay after, moved
+* to start 0.2 ns into the run, so they skip the clock and the timing chain.
+* Points 20 ps apart on the edge and 100 ps apart after it are kept, because
+* each corner of the replay is a breakpoint for the solver.
+let live = qrise
+let first = serise - 0.3e-9
+let shift = 0.2e-9 - first
+let stop = qrise + (qrise - serise)
+let count = length(time)
+let edge = vector(200)
+let edge[0] = 0
+let edge[1] = 0
+let taken = 1
+let next = first
+let index = 0
+while index < count
+  if time[index] > next & time[index] < stop + 1e-12 & taken < 99
+    let edge[2 * taken] = time[index] + shift
+    let edge[2 * taken + 1] = v(se_dut)[index]
+    let taken = taken + 1
+    let next = time[index] + 20e-12
+    if time[index] > serise + 0.2e-9
+      let next = time[index] + 100e-12
+    end
+  end
+  let index = index + 1
+end
+let edge = edge[0, 2 * taken - 1]
+let stop = stop + shift
+destroy all
+
+* hang the amplifier on the replay and keep the driver idle
+* The recorded edge carries the amplifier's own load on se, and a trial
+* differs from the recorded run only by millivolts at the inputs.
+alter rse = 1e12
+alter rrep = 1
+alter @vclk[pulse] = [ 0 0 0.4n 100p 100p 4n 20n ]
+alter @viso[pwl] = [ 0 $&common 0.05n $&common 0.1n 0 ]
+alter @vrep[pwl] = [ $&edge ]
+
+* search the flip point from 0 mV, stepping out by 4, 8, 16, 32 and 64 mV until
+* q changes, then halving the bracket to 2 mV, within +-128 mV
+* A trial still unresolved at its end lies within a fraction of a millivolt
+* of the flip point, so either reading moves the result by less than that. At
+* 1.5 times the delay, trials 2 mV from the flip point at ff were still rising.
+* q is judged against half the rail; only a transient that stopped early
+* voids the search.
 let low = -0.128
 let high = 0.128
+let middle = 0
 let count = 0
-while count < 6
-  let middle = (low + high) / 2
+let done = 0
+while done = 0
   let upper = common + middle / 2
   let lower = common - middle / 2
   alter vbl dc = $&upper
   alter vblb dc = $&lower
-  tran 100p 3.2n
+  tran 100p $&stop
   let last = length(time) - 1
   let qend = v(q)[last]
   let rail = v(vddp)[last]
-  if time[last] < 3.15e-9
+  if time[last] < stop - 20e-12
     set failed = 1
   end
   if qend > 0.5 * rail
@@ -94,33 +160,57 @@ while count < 6
   end
   destroy all
   let count = count + 1
+  if high - low < 0.0021
+    let done = 1
+  else
+    if high > 0.1279 & low > -0.0001 & low < 0.0639
+      let middle = 2 * low
+      if middle < 0.004
+        let middle = 0.004
+      end
+    else
+      if low < -0.1279 & high < 0.0001 & high > -0.0639
+        let middle = 2 * high
+        if middle > -0.004
+          let middle = -0.004
+        end
+      else
+        let middle = (low + high) / 2
+      end
+    end
+  end
+  if count > 13
+    set failed = 1
+    let done = 1
+  end
+end
+
+* check the replay against the recorded run at 60 mV
+* A replay whose q moves by more than 5 ps voids the search.
+let upper = common + 0.03
+let lower = common - 0.03
+alter vbl dc = $&upper
+alter vblb dc = $&lower
+tran 100p $&stop
+meas tran qreplay when v(q)=half rise=1 > /dev/null
+let slip = abs(qreplay - shift - live)
+if slip > 5e-12
+  set failed = 1
 end
 
 * report only a clean search inside its range
-if high > 0.127
+if high > 0.1279
   set failed = 1
 end
-if low < -0.127
+if low < -0.1279
   set failed = 1
 end
 let offset = (low + high) / 2 * 1000
 if $failed = 0
   echo "offset_mv = $&offset"
 else
-  echo "search failed: a transient stopped early or the offset lies outside +-128 mV"
+  echo "search failed: a transient stopped early, the replay slipped or the offset lies outside +-128 mV"
 end
-
-* time q after se for a 60 mV differential, six times the offset budget
-let upper = common + 0.03
-let lower = common - 0.03
-alter vbl dc = $&upper
-alter vblb dc = $&lower
-tran 50p 3.2n
-let half = v(vddp)[0] / 2
-meas tran serise when v(se)=half rise=1 > /dev/null
-meas tran qrise when v(q)=half rise=1 > /dev/null
-let delay = (qrise - serise) * 1e9
-echo "q_delay_ns = $&delay"
 .endc
 
 .end

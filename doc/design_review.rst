@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of fusret was reviewed before design work, and reviewed again later from the
-specification and the plan alone. Every finding below was worked through against the kit's
+specification and the plan alone. The landed first cut was then read block by block with
+its tt macro waveforms (rows 18 to 24), and the plan for the drawn column was read from
+the specification, the plan, the kit notes and the tree (rows 25 to 29). Every finding below was worked through against the kit's
 figures, and the design was changed where it failed. No limit was eased. The last column
 names the bench, row or recorded run of this project that covers the case, and says where
 that coverage is still open. Open items are also listed in signoff/pending.
@@ -122,10 +124,10 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - Bitline wire estimates placed above the column never reached bl and blb, and would
        stay when the extracted view replaces the column.
      - moderate
-     - The bl and blb wire estimates sit inside the column's simulation schematic
-       (spice/column.sp), to be dropped for LVS and replaced by the extraction.
-     - bitline bench. The margin on the extracted column waits for the layout (pending key
-       column_layout).
+     - The bl and blb wire estimates sat inside the column's simulation schematic until
+       the column was drawn. They now sit in the load copy only (row 28), and bit 0 is
+       simulated from its extraction.
+     - bitline bench and bl_margin goal on the extracted bit 0.
    * - 17
      - Twelve of the sixteen word lines were never selected, so a miswired row decoder
        passed every row.
@@ -133,3 +135,100 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - A transistor bench of row_decoder steps through all 16 addresses.
      - decoder bench and decoder_function row, every corner: exactly the addressed word
        line rises, and none with wl_en low or iso high.
+   * - 18
+     - `make macro`, the first command of the README, ran 16 minutes on a fresh clone and
+       ended in a make error without its word report, because `signoff sim` exits non-zero
+       when a row misses.
+     - serious
+     - The target prints the report and exits 0 whenever the bench ran, and says how
+       signoff sim exited. Only `make test` judges rows.
+     - `make macro` on a fresh clone, timed in doc/runs.rst.
+   * - 19
+     - The read ran at nearly full swing: the low bitline was near 0.1 V when se fired
+       (bit-0 differential 799 mV at tt, 999 mV at ff, 403 mV at ss), so read energy,
+       vddp droop and access time paid for margin that nothing used.
+     - serious
+     - The read word line ends when se rises (spice/timing.sp). se follows the word line
+       by one delay pair of 0.40 um channel, placed for the bitline margin at the worst
+       corner.
+     - bitline and macro benches: differential at se, read energy and access time at every
+       corner in doc/runs.rst; bl_margin goal.
+   * - 20
+     - The sense amplifier's offset sigma was 23.8 mV against its 10 mV budget, set by the
+       latch devices, and the high bitline was kicked down by about 0.38 V when se fired.
+       Both eat the margin once the swing is small.
+     - serious
+     - SA_FIX
+     - sa_offset_sigma row (50 samples, every corner), kick_mv of the sense_offset bench,
+       bl_margin goal.
+   * - 21
+     - vddp drooped 6.8% at ff against the project's 5% row.
+     - moderate
+     - DROOP_FIX
+     - vddp_droop row, every corner.
+   * - 22
+     - The cell ratio of 2.75 left 48 mV of read SNM margin, paid in area and retention
+       leakage.
+     - moderate
+     - Pull-down 0.45 um (cell ratio 2.25), set from read SNM at ff and fs under mismatch
+       with 27 mV of margin (doc/sizing.rst). It buys 0.12 nA a bit of retention leakage
+       and 2% of cell area.
+     - read_snm and retention_leakage rows.
+   * - 23
+     - CI took 1,829 s before the drawn column, the model and the flow existed. Every macro
+       run used reltol 1e-4 after one ss run stopped on the vret node, and one cost 16.4
+       minutes.
+     - serious
+     - The ss stop was traced to se firing onto a nearly full-swing bitline pair, which the
+       smaller swing removed. The macro runs at the default tolerance with a 1 ns step
+       limit (read access within 24 ps and droop within 0.25 points of reltol 1e-4 at tt),
+       and the offset search was made cheaper (OFFSET_SPEED).
+     - CPU time of each bench a run in doc/runs.rst; CI time in the closing note.
+   * - 24
+     - scripts/macro_check.py skipped a dout bit whose expected edge it did not find, so
+       read access could leave bits out unseen.
+     - moderate
+     - Every bit whose value changes between reads must show its edge inside the cycle,
+       or it counts as an error and read access is withheld.
+     - tests/test_macro_check.py (an edge before the clock, at two reads).
+   * - 25
+     - column.toml listing the column alone cannot build LVS or column_read, because
+       spice/column.sp instantiates leaves that it does not define and a bench gets its
+       cells from the configuration.
+     - serious
+     - column.toml lists the column's leaves and the macro's other blocks as cells with no
+       layout, so they are only noted.
+     - lvs and the read_access row of column.toml in CI. Kind analog still fails that row
+       because its bench runs undrawn blocks, which stands in signoff/pending with the
+       figure met on the extracted column.
+   * - 26
+     - se placed on the schematic with a grounded wire estimate loses margin on the
+       extraction, because the twin bitlines couple and a floating blb counts the coupled
+       part twice.
+     - serious
+     - The load copy and the sense_offset bench carry 5 fF of bl-to-blb coupling. The
+       drawn column runs vdda between bl and blb and vss shields at both edges, so the
+       extraction shows 0.08 fF of coupling and 12 fF of wiring a bitline.
+     - bitline bench and bl_margin goal on the extracted bit 0.
+   * - 27
+     - A layout fault cannot be caught in fusret.toml, and a circuit fault inside the
+       column never reaches the extracted bit 0.
+     - moderate
+     - The layout fault (mirrored cells without their row offset) sits in column.toml and
+       fails drc. The circuit fault (access devices given the pull-down width) aims at the
+       read_snm leaf bench.
+     - faults check of each configuration.
+   * - 28
+     - column_load is typed from column.sp, so removing the wire estimates from column.sp
+       would silently drop 315 fF from the 15 load columns.
+     - moderate
+     - scripts/gen_netlists.py adds the bitline estimates to column_load from its own
+       constants and refuses a column.sp that holds a capacitor.
+     - tests/test_gen_netlists.py.
+   * - 29
+     - column_read cannot start powered and idle, because reset always enters retention,
+       and an unknown first dout could drop bits from read access unseen.
+     - moderate
+     - column_read starts as the macro does and wakes on its first edge with no dwell.
+       Every expected edge must be found (row 24).
+     - column_read in CI.

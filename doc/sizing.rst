@@ -21,7 +21,7 @@ A stored 1 means q high, and bl then stays high on a read.
      - minimum hv PMOS length, hold SNM at 0.6 V
    * - pull-down (2)
      - sg13_lv_nmos
-     - 0.55
+     - 0.45
      - 0.13
      - read SNM at ff, 85 C, and off current against L
    * - access (2)
@@ -30,7 +30,7 @@ A stored 1 means q high, and bl then stays high on a read.
      - 0.13
      - cell ratio, read current and bitline leakage
 
-The cell ratio (W/L of the pull-down over W/L of the access device) is 2.75. Every device
+The cell ratio (W/L of the pull-down over W/L of the access device) is 2.25. Every device
 carries explicit as, ad, ps and pd for the mirrored layout: the storage node is shared by
 the pull-down and the access device, the vss contact by the two mirrored pull-downs, and
 the bitline contact by two cells along the bitline. Each device on a shared contact gets
@@ -146,9 +146,40 @@ pull-down width was then stepped:
      - 10.2
      - 119
 
-A narrower access device (0.15 um) gained less than 3 mV. The pull-down width was set to
-0.55 um (cell ratio 2.75), which leaves about 48 mV above the specification's 80 mV limit
-at the worst corner for a pull-down leakage of about 0.7 nA.
+A narrower access device (0.15 um) gained less than 3 mV. The first cut took 0.55 um
+(cell ratio 2.75), which left 48 mV above the specification's 80 mV at the worst corner,
+paid in leakage and area. The final cell was set from the read_snm row itself (30 samples,
+ff and fs at 0 C and 85 C, 1.32 V), with the pull-down stepped down:
+
+.. list-table:: Read SNM, mean - 3 sigma, worst of ff and fs at 0 C and 85 C (signoff sim read_snm, schematic)
+   :header-rows: 1
+
+   * - pull-down W (um)
+     - cell ratio
+     - read SNM (mV)
+     - worst corner
+   * - 0.55
+     - 2.75
+     - 128
+     - ff, 85 C
+   * - 0.45
+     - 2.25
+     - 107
+     - ff, 85 C
+   * - 0.40
+     - 2.0
+     - 94
+     - ff, 85 C
+
+The pull-down is 0.45 um (cell ratio 2.25). Its margin of 27 mV above the limit covers a
+30-sample sigma that reads up to 28% low, which at a sigma near 9 mV moves mean - 3 sigma
+by about 8 mV, and the spread between ff and fs. The 0.40 um cell would keep only 14 mV.
+
+The narrower pull-down buys retention leakage and area. The retention bench at ff, 85 C,
+0.73 V gives 0.71 nA a bit against 0.83 nA with the 0.55 um cell, and the hold SNM at
+0.67 V stays at 159 mV (fs, 0 C, mean - 3 sigma). The pull-down sets the drawn cell's
+width one for one, so the cell is 5.06 um by 1.59 um (8.05 um2) against 8.21 um2 at
+0.55 um.
 
 .. image:: plots/butterfly_read_ff_85c.png
 

@@ -31,28 +31,32 @@ SIZES = {
         "xdblb": (1.00, 0.13, 1),
     },
     "sense_amp": {
-        "xtail": (1.00, 0.13, 4),
-        "xin1": (1.00, 0.25, 4),
-        "xin2": (1.00, 0.25, 4),
-        "xln1": (0.50, 0.25, 2),
-        "xln2": (0.50, 0.25, 2),
-        "xlp1": (0.50, 0.13, 4),
-        "xlp2": (0.50, 0.13, 4),
-        "xpo1": (0.50, 0.13, 1),
-        "xpo2": (0.50, 0.13, 1),
-        "xpp1": (0.50, 0.13, 1),
-        "xpp2": (0.50, 0.13, 1),
-        "xs1n": (1.00, 0.13, 1),
-        "xs1p": (0.30, 0.13, 1),
-        "xr1n": (1.00, 0.13, 1),
-        "xr1p": (0.30, 0.13, 1),
-        "xbns": (1.00, 0.13, 1),
-        "xqnr": (1.50, 0.13, 1),
+        "xtail": (1.25, 0.13, 2),
+        "xin1": (1.50, 0.13, 8),
+        "xin2": (1.50, 0.13, 8),
+        "xln1": (1.50, 0.25, 2),
+        "xln2": (1.50, 0.25, 2),
+        "xlp1": (0.75, 0.13, 2),
+        "xlp2": (0.75, 0.13, 2),
+        "xpp1": (0.30, 0.13, 1),
+        "xpp2": (0.30, 0.13, 1),
+        "xdl1n": (0.30, 0.13, 1),
+        "xdl1p": (0.30, 0.13, 1),
+        "xdl2n": (0.30, 0.13, 1),
+        "xdl2p": (0.60, 0.13, 1),
+        "xpo1": (1.50, 0.13, 1),
+        "xpo2": (1.50, 0.13, 1),
+        "xs1n": (2.00, 0.13, 1),
+        "xs1p": (0.80, 0.13, 1),
+        "xr1n": (2.00, 0.13, 1),
+        "xr1p": (0.80, 0.13, 1),
+        "xbns": (1.00, 0.13, 2),
+        "xqnr": (1.00, 0.13, 2),
         "xkqn": (0.30, 0.13, 1),
-        "xkqi": (1.50, 0.13, 2),
-        "xkqp": (1.50, 0.13, 2),
+        "xkqi": (2.00, 0.13, 2),
+        "xkqp": (2.00, 0.13, 2),
         "xkbn": (0.15, 0.13, 1),
-        "xkbp": (0.50, 0.13, 1),
+        "xkbp": (0.30, 0.13, 1),
         "xqni": (0.50, 0.13, 1),
     },
 }
@@ -616,15 +620,21 @@ class Strip:
         self.c.square("metal1", x, y, VIA_PAD)
         self.c.via1(x, y)
 
-    def bar(self, y, x_track):
-        """Metal1 from a node's contacts out to a track."""
-        if x_track < self.x_mid:
-            self.c.rect("metal1", x_track, y - HALF, self.contacts[1] + CUT_END, y + HALF)
-        else:
-            self.c.rect("metal1", self.contacts[0] - CUT_END, y - HALF, x_track, y + HALF)
-        self.via_pad(x_track, y)
+    def bar(self, y, *tracks, reach=()):
+        """Metal1 from a node's contacts out to its tracks, and on to reach without a via."""
+        low = min(self.contacts[0] - CUT_END, *tracks, *reach)
+        high = max(self.contacts[1] + CUT_END, *tracks, *reach)
+        self.c.rect("metal1", low, y - HALF, high, y + HALF)
+        for x in tracks:
+            if self.contacts[0] < x < self.contacts[1]:
+                # Over the contacts the via sits on a narrow post, which keeps clear of
+                # a gate pad on the same row or the next.
+                self.c.rect("metal1", x - VIA / 2 - VIA_M1, y - VIA / 2 - CUT_END, x + VIA / 2 + VIA_M1, y + VIA / 2 + CUT_END)
+                self.c.via1(x, y)
+            else:
+                self.via_pad(x, y)
 
-    def gate_pad(self, y, side, x_track=None, pair=None):
+    def gate_pad(self, y, side, x_track=None, pair=None, via=True):
         """Poly contact beside the diffusion at y, joining the two fingers in pair if given."""
         c = self.c
         x = self.pad_x[side]
@@ -645,7 +655,16 @@ class Strip:
         if (x_track - x) * sign < 0:
             fail(f"sense_amp: a {self.w} um diffusion does not fit the column pitch")
         c.rect("metal1", x - sign * (HALF + CUT_END), y - HALF, x_track, y + HALF)
-        self.via_pad(x_track, y)
+        if via:
+            self.via_pad(x_track, y)
+
+    def dummy_pad(self, gate, side, x_track):
+        """Gate pad of a dummy, tied in metal1 to the nodes on both sides, which share its net."""
+        y, length, _ = gate
+        self.gate_pad(y, side)
+        x = self.pad_x[side]
+        low, high = min(x_track, x - HALF), max(x_track, x + HALF)
+        self.c.rect("metal1", low, y - pitch_of(length), high, y + pitch_of(length))
 
 
 def sense_amp(c, cell, y_top, y_vddp):
@@ -654,13 +673,12 @@ def sense_amp(c, cell, y_top, y_vddp):
     w, xc = cell.width, cell.xc
     x_bl, x_blb = cell.x_bl, w - cell.x_bl
     x_se, x_p2 = x_bl + 0.50, x_bl + 1.01
-    x_p1, x_tail = w - x_p2, x_blb + 0.48
-    x_r, x_vddp_left = x_p1 + 0.51, x_bl - 0.48
-    x_s, x_q, x_iso = x_se, x_p2, x_p1
+    x_p1, x_mirror = w - x_p2, w - x_se
+    x_tail, x_edge = x_blb + 0.48, x_bl - 0.48
     side = {"o1": x_blb, "o2": x_bl, "p1": x_p1, "p2": x_p2}
 
-    def track(x, y0, y1):
-        c.rect("metal2", x - M2_WIDTH / 2, min(y0, y1) - VIA_PAD / 2, x + M2_WIDTH / 2, max(y0, y1) + VIA_PAD / 2)
+    def track(x, y0, y1, end=VIA_PAD / 2, layer="metal2"):
+        c.rect(layer, x - M2_WIDTH / 2, min(y0, y1) - end, x + M2_WIDTH / 2, max(y0, y1) + end)
 
     def substrate_tie(tie_top):
         y = tie_top - CONT_PAD / 2
@@ -671,6 +689,12 @@ def sense_amp(c, cell, y_top, y_vddp):
         c.rect("metal1", -VIA_PAD / 2, y - BAR / 2, w + VIA_PAD / 2, y + BAR / 2)
         for x in (0, w):
             c.via1(x, y)
+        return y
+
+    def well_tie(tie_top, x0, x1):
+        y = tie_top - CONT_PAD / 2
+        c.rect("activ", x0, tie_top - CONT_PAD, x1, tie_top)
+        row_of_contacts(c, x0, x1, y)
         return y
 
     def single(y, name, top, gate, bottom, gate_side, x_gate, x_top, x_bottom):
@@ -685,50 +709,67 @@ def sense_amp(c, cell, y_top, y_vddp):
             strip.bar(y_node, x)
         return strip
 
+    def double(y, name, outer, gate, middle, gate_side, x_gate, x_outer, x_middle):
+        """Two fingers round a shared middle node, gate contact at the middle node."""
+        width, length, fingers = size("sense_amp", name)
+        if fingers != 2:
+            fail(f"sense_amp: {name} is drawn with two fingers")
+        strip = Strip(c, xc, width, y)
+        nodes, gates = strip.piece(outer, (gate, length), middle, (gate, length), outer)
+        strip.bar(nodes[0][0], x_outer)
+        strip.bar(nodes[1][0], x_middle)
+        strip.bar(nodes[2][0], x_outer)
+        strip.gate_pad(nodes[1][0], gate_side, x_gate, pair=[g[0] for g in gates])
+        return strip
+
     # Tie the substrate above the amplifier
     substrate_tie(y_top)
 
-    # Place tail and input pair on one diffusion, in1 round in2, dummies at both ends
+    # Place the tail, se contact at the vss node between its fingers
     w_tail, l_tail, n_tail = size("sense_amp", "xtail")
+    if n_tail != 2:
+        fail("sense_amp: xtail is drawn with two fingers")
+    tail = Strip(c, xc, w_tail, y_top - CONT_PAD - PSD_TIE - PSD_NACTIV)
+    nodes, gates = tail.piece("tail", ("se", l_tail), "vss", ("se", l_tail), "tail")
+    tail.bar(nodes[0][0], x_edge, x_tail)
+    tail.bar(nodes[2][0], x_edge, x_tail)
+    y_se = nodes[1][0]
+    tail.bar(y_se, w)
+    tail.gate_pad(y_se, "left", x_se, pair=[g[0] for g in gates])
+
+    # Run se across
+    c.stack(x_se, y_se, m2=(M2_WIDTH, VIA_PAD))
+    c.stack(x_mirror, y_se, m2=(M2_WIDTH, VIA_PAD), from_metal1=False)
+    c.rail(y_se, "se")
+
+    # Place the input pair in two-finger units ordered ABBA, dummies at both ends
     w_in, l_in, n_in = same("sense_amp", "xin1", "xin2")
-    if w_tail != w_in or n_tail != 4 or n_in != 4:
-        fail("sense_amp: the tail and the input pair share one diffusion: one width, four fingers each")
-    inputs = Strip(c, xc, w_in, y_top - CONT_PAD - PSD_TIE - PSD_NACTIV)
-    se, a, b, dummy = ("se", l_tail), ("bl", l_in), ("blb", l_in), ("tail", l_in)
-    nodes, gates = inputs.piece(
-        "tail", se, "vss", se, "tail", se, "vss", se, "tail", dummy,
-        "tail", a, "p1", a, "tail", b, "p2", b, "tail", b, "p2", b, "tail", a, "p1", a, "tail", dummy, "tail")
+    if n_in % 4:
+        fail("sense_amp: the input pair is drawn in ABBA units of two fingers, so each needs a multiple of four")
+    inputs = Strip(c, xc, w_in, tail.cursor)
+    dummy = ("tail", l_in)
+    tokens = ["tail", dummy, "tail"]
+    for unit in "ABBA" * (n_in // 4):
+        gate, node = (("bl", l_in), "p1") if unit == "A" else (("blb", l_in), "p2")
+        tokens += [gate, node, gate, "tail"]
+    nodes, gates = inputs.piece(*tokens, dummy, "tail")
     gate_y = [g[0] for g in gates]
-    vss_y = [y for y, net in nodes if net == "vss"]
-    tail_y = [y for y, net in nodes if net == "tail"]
     for i, (y, net) in enumerate(nodes):
         if net == "tail":
-            inputs.bar(y, x_tail)
-            # The tail also reaches left, so that both bitlines run beside a tail track
-            if not vss_y[1] < y < vss_y[0]:
-                inputs.bar(y, w - x_tail)
-        elif net == "vss":
-            inputs.bar(y, w)
-            inputs.gate_pad(y, "left", x_se, pair=gate_y[i - 1:i + 1])
+            inputs.bar(y, x_edge, x_tail)
         elif net == "p1":
             inputs.bar(y, x_p1)
             inputs.gate_pad(y, "left", x_bl, pair=gate_y[i - 1:i + 1])
-        elif net == "p2":
+        else:
             inputs.bar(y, x_p2)
             inputs.gate_pad(y, "right", x_blb, pair=gate_y[i - 1:i + 1])
-    for y, length, net in gates:
-        if net == "tail":
-            inputs.gate_pad(y, "right")
-            c.rect("metal1", inputs.pad_x["right"] - HALF, y - pitch_of(length), x_tail, y + pitch_of(length))
-    track(x_tail, tail_y[0], tail_y[-1])
-    track(w - x_tail, tail_y[0], tail_y[-1])
 
-    # Join the se contacts and run se across
-    c.rect("metal1", x_se - HALF, vss_y[1], x_se + HALF, vss_y[0])
-    y_se = (vss_y[0] + vss_y[1]) / 2
-    c.stack(x_se, y_se, m2=(M2_WIDTH, VIA_PAD))
-    c.stack(w - x_se, y_se, m2=(M2_WIDTH, VIA_PAD), from_metal1=False)
-    c.rail(y_se, "se")
+    # Tie one dummy to each tail track, so that bl and blb each cross one
+    inputs.dummy_pad(gates[0], "right", x_tail)
+    inputs.dummy_pad(gates[-1], "left", x_edge)
+    tail_y = [y for y, net in tail.nodes + nodes if net == "tail"]
+    track(x_tail, tail_y[0], tail_y[-1])
+    track(x_edge, tail_y[0], tail_y[-1])
     bl_end = min(y for y, net in nodes if net == "p1")
     p_top = max(y for y, net in nodes if net in ("p1", "p2"))
 
@@ -738,7 +779,7 @@ def sense_amp(c, cell, y_top, y_vddp):
     w_ln, l_ln, n_ln = same("sense_amp", "xln1", "xln2")
     if n_ln != 2:
         fail("sense_amp: the latch nmos have two fingers each")
-    latch_n = Strip(c, xc, w_ln, inputs.bottom - ACTIV_SPACE - 2 * (POLY_ACTIV + l_ln))
+    latch_n = Strip(c, xc, w_ln, inputs.cursor - 2 * (POLY_ACTIV + l_ln))
     c.rect("poly", latch_n.x0 - ENDCAP, latch_n.top + POLY_ACTIV, latch_n.x1 + ENDCAP, latch_n.top + POLY_ACTIV + l_ln)
     to_o1, to_o2 = ("o1", l_ln), ("o2", l_ln)
     first = latch_n.piece("p1", to_o2, "o1")
@@ -748,77 +789,140 @@ def sense_amp(c, cell, y_top, y_vddp):
            latch_n.x1 + ENDCAP, latch_n.bottom - POLY_ACTIV)
     for y, net in latch_n.nodes:
         latch_n.bar(y, side[net])
+    # Contact every latch gate on its own, so that o1 and o2 each have two pads
     for piece in (first, last):
         latch_n.gate_pad(piece[1][0][0], "left", x_bl)
-    latch_n.gate_pad(middle[0][1][0], "right", x_blb, pair=[g[0] for g in middle[1]])
+    for gate in middle[1]:
+        latch_n.gate_pad(gate[0], "right", x_blb)
 
-    # Place the latch pmos, lp1 round lp2, dummies at both ends
+    # Lengthen the short bars that end on a via post to the minimum metal1 area
+    stub = 0.28
+
+    # Place the nmos of the se delay
+    # Every switching net beside o1, o2, p1 or p2 runs on a mirrored pair of tracks or
+    # on the middle track, so that it couples equally into both sides. se_b therefore
+    # takes the middle track, and it reaches the second gate through metal1 laid under
+    # an se track, the right one here and the left one in the well.
+    delay = {}
+    for name in ("xdl1n", "xdl2n", "xdl1p", "xdl2p"):
+        width, length, fingers = size("sense_amp", name)
+        if fingers != 1:
+            fail(f"sense_amp: {name} is drawn with one finger")
+        delay[name] = (width, length)
+    dl1n = Strip(c, xc, delay["xdl1n"][0], latch_n.cursor - POLY_ACTIV - l_ln)
+    (vss, se_b), gates = dl1n.piece("vss", ("se", delay["xdl1n"][1]), "se_b")
+    dl1n.bar(vss[0], w)
+    dl1n.gate_pad(gates[0][0], "left", x_se)
+    dl1n.bar(se_b[0], xc, reach=(x_mirror,))
+    dl2n = Strip(c, xc, delay["xdl2n"][0], dl1n.cursor)
+    (vss, se_late), gates = dl2n.piece("vss", ("se_b", delay["xdl2n"][1]), "se_late")
+    dl2n.bar(vss[0], 0)
+    dl2n.gate_pad(gates[0][0], "right", x_mirror, via=False)
+    dl2n.bar(se_late[0], x_edge)
+    c.rect("metal1", x_mirror - HALF, gates[0][0] - HALF, x_mirror + HALF, se_b[0] + HALF)
+    se_b_top, se_late_top = se_b[0], se_late[0]
+
+    # Tie the substrate under the core
+    # The input pair makes the amplifier core long, and without this row the delay
+    # nmos come within 2 um of the 20 um reach of the tie above (LU.b).
+    y_core_tie = substrate_tie(dl2n.bottom - PSD_NACTIV - PSD_TIE)
+
+    # Place the pmos of the se delay at the top of the well
+    # se_b leaves the middle track above the first vddp contact, which the track takes over.
+    dl1p = Strip(c, xc, delay["xdl1p"][0], y_core_tie - CONT_PAD / 2 - NWELL_SUBTIE - 0.1 - NWELL_PACTIV)
+    nwell_top = dl1p.top + NWELL_PACTIV
+    (se_b, vddp), gates = dl1p.piece("se_b", ("se", delay["xdl1p"][1]), "vddp")
+    dl1p.bar(se_b[0], xc, reach=(x_se,))
+    dl1p.gate_pad(gates[0][0], "right", x_mirror)
+    dl1p.bar(vddp[0], xc, reach=(xc - stub,))
+    se_b_bottom, vddp_top = se_b[0], vddp[0]
+    dl2p = Strip(c, xc, delay["xdl2p"][0], dl1p.cursor)
+    (vddp, se_late), gates = dl2p.piece("vddp", ("se_b", delay["xdl2p"][1]), "se_late")
+    dl2p.bar(vddp[0], xc, reach=(xc + stub,))
+    dl2p.gate_pad(gates[0][0], "left", x_se, via=False)
+    dl2p.bar(se_late[0], x_tail)
+    c.rect("metal1", x_se - HALF, gates[0][0] - HALF, x_se + HALF, se_b_bottom + HALF)
+
+    # Place the latch pmos, lp1 split round lp2, dummies at both ends
     w_lp, l_lp, n_lp = same("sense_amp", "xlp1", "xlp2")
-    if n_lp != 4:
-        fail("sense_amp: the latch pmos have four fingers each")
-    latch_p = Strip(c, xc, w_lp, latch_n.bottom - NWELL_NACTIV - NWELL_PACTIV)
-    nwell_top = latch_p.top + NWELL_PACTIV
-    a, b, dummy = ("o2", l_lp), ("o1", l_lp), ("vddp", l_lp)
-    nodes, gates = latch_p.piece(
-        "vddp", dummy, "vddp", a, "o1", a, "vddp", b, "o2", b, "vddp", b, "o2", b,
-        "vddp", a, "o1", a, "vddp", dummy, "vddp")
-    vddp_top = nodes[0][0]
-    gate_y = [g[0] for g in gates]
-    for i, (y, net) in enumerate(nodes):
-        if net == "vddp":
-            latch_p.bar(y, x_tail)
-        elif net == "o1":
-            latch_p.bar(y, x_blb)
-            latch_p.gate_pad(y, "left", x_bl, pair=gate_y[i - 1:i + 1])
-        else:
-            latch_p.bar(y, x_bl)
-            latch_p.gate_pad(y, "right", x_blb, pair=gate_y[i - 1:i + 1])
-    for y, length, net in gates:
-        if net == "vddp":
-            latch_p.gate_pad(y, "right")
-            c.rect("metal1", latch_p.pad_x["right"] - HALF, y - pitch_of(length), x_tail, y + pitch_of(length))
+    if n_lp != 2:
+        fail("sense_amp: the latch pmos have two fingers each")
+    latch_p = Strip(c, xc, w_lp, dl2p.cursor)
+    to_o1, to_o2, dummy = ("o1", l_lp), ("o2", l_lp), ("vddp", l_lp)
+    first = latch_p.piece("vddp", dummy, "vddp", to_o2, "o1")
+    middle = latch_p.piece("o2", to_o1, "vddp", to_o1, "o2")
+    last = latch_p.piece("o1", to_o2, "vddp", dummy, "vddp")
+    for piece in (first, last):
+        for y, net in piece[0]:
+            latch_p.bar(y, xc if net == "vddp" else x_blb)
+        for gate in piece[1]:
+            if gate[2] == "vddp":
+                latch_p.dummy_pad(gate, "right", xc)
+            else:
+                latch_p.gate_pad(gate[0], "left", x_bl)
+    nodes, gates = middle
+    latch_p.bar(nodes[0][0], x_bl)
+    latch_p.bar(nodes[1][0], xc)
+    latch_p.bar(nodes[2][0], x_bl)
+    for gate in gates:
+        latch_p.gate_pad(gate[0], "right", x_blb)
 
-    # Place the reset devices on the same width
-    for name in ("xpo1", "xpo2", "xpp1", "xpp2"):
-        if size("sense_amp", name) != (w_lp, l_lp, 1):
-            fail(f"sense_amp: {name} shares the latch pmos width and length, with one finger")
-    reset = ("se", l_lp)
-    for left, right in (("o2", "o1"), ("p2", "p1")):
-        nodes, gates = latch_p.piece(right, reset, "vddp", reset, left)
-        latch_p.bar(nodes[0][0], side[right])
-        latch_p.bar(nodes[1][0], x_tail)
-        latch_p.bar(nodes[2][0], side[left])
-        latch_p.gate_pad(nodes[1][0], "left", x_se, pair=[g[0] for g in gates])
+    # Place the p-node reset
+    w_pp, l_pp, _ = same("sense_amp", "xpp1", "xpp2")
+    if size("sense_amp", "xpp1")[2] != 1:
+        fail("sense_amp: xpp1 and xpp2 are drawn with one finger each")
+    reset = Strip(c, xc, w_pp, latch_p.cursor)
+    nodes, gates = reset.piece("p1", ("se", l_pp), "vddp", ("se", l_pp), "p2")
+    reset.bar(nodes[0][0], x_p1)
+    reset.bar(nodes[1][0], xc, reach=(xc + stub,))
+    reset.bar(nodes[2][0], x_p2)
+    reset.gate_pad(nodes[1][0], "left", x_se, pair=[g[0] for g in gates])
+    p_bottom, se_bottom = (nodes[0][0], nodes[2][0]), nodes[1][0]
+
+    # Place the o-node reset, released by se_late from both sides
+    # The extra space keeps the o1 row from loading the p2 row above it.
+    gap = 0.3
+    w_po, l_po, _ = same("sense_amp", "xpo1", "xpo2")
+    if size("sense_amp", "xpo1")[2] != 1:
+        fail("sense_amp: xpo1 and xpo2 are drawn with one finger each")
+    release = Strip(c, xc, w_po, reset.cursor - gap)
+    nodes, gates = release.piece("o1", ("se_late", l_po), "vddp", ("se_late", l_po), "o2")
+    release.bar(nodes[0][0], x_blb)
+    release.bar(nodes[1][0], xc)
+    release.bar(nodes[2][0], x_bl)
+    for pad_side, x in (("left", x_edge), ("right", x_tail)):
+        release.gate_pad(nodes[1][0], pad_side, x, pair=[g[0] for g in gates])
+    se_late_bottom = nodes[1][0]
 
     # Place the pmos halves of the output inverters
-    s1p = single(latch_p.cursor, "xs1p", "vddp", "o1", "s", "right", x_blb, x_vddp_left, x_s)
-    r1p = single(s1p.cursor, "xr1p", "r", "o2", "vddp", "left", x_bl, x_r, x_tail)
-    x_low, x_high = min(latch_p.xa0, s1p.xa0, r1p.xa0), max(latch_p.xa1, s1p.xa1, r1p.xa1)
+    s1p = single(release.cursor, "xs1p", "vddp", "o1", "s", "right", x_blb, xc, x_se)
+    r1p = single(s1p.cursor, "xr1p", "r", "o2", "vddp", "left", x_bl, x_mirror, xc)
+    pmos = (dl1p, dl2p, latch_p, reset, release, s1p, r1p)
+    x_low, x_high = min(s.xa0 for s in pmos), max(s.xa1 for s in pmos)
     psd_bottom = r1p.bottom - PSD_ACTIV
-    c.rect("psd", x_low - PSD_GATE, psd_bottom, x_high + PSD_GATE, latch_p.top + PSD_GATE)
+    c.rect("psd", x_low - PSD_GATE, psd_bottom, x_high + PSD_GATE, dl1p.top + PSD_GATE)
 
-    # Tie the n-well and join both vddp tracks
+    # Tie the n-well and join the vddp tracks
     tie_top = psd_bottom - PSD_TIE
-    y_well_tie = tie_top - CONT_PAD / 2
-    c.rect("activ", x_vddp_left, tie_top - CONT_PAD, x_tail, tie_top)
-    row_of_contacts(c, x_vddp_left, x_tail, y_well_tie)
-    c.rect("metal1", x_vddp_left - VIA_PAD / 2, y_well_tie - BAR / 2, x_tail + VIA_PAD / 2, y_well_tie + BAR / 2)
-    for x in (x_vddp_left, x_tail):
+    y_well_tie = well_tie(tie_top, x_edge, x_tail)
+    c.rect("metal1", x_edge - VIA_PAD / 2, y_well_tie - BAR / 2, x_tail + VIA_PAD / 2, y_well_tie + BAR / 2)
+    for x in (x_edge, xc, x_tail):
         c.via1(x, y_well_tie)
-    c.via2(x_tail, y_well_tie)
+    for x in (xc, x_tail):
+        c.via2(x, y_well_tie)
     c.rail(y_well_tie, "vddp")
     nwell_bottom = tie_top - CONT_PAD - NWELL_TIE
-    c.rect("nwell", x_vddp_left - NWELL_TIE - 0.2, nwell_bottom, x_tail + NWELL_TIE + 0.2, nwell_top)
+    c.rect("nwell", x_edge - NWELL_TIE - 0.2, nwell_bottom, x_tail + NWELL_TIE + 0.2, nwell_top)
 
     # Place the output nmos
     y = nwell_bottom - NWELL_NACTIV
-    s1n = single(y, "xs1n", "s", "o1", "vss", "right", x_blb, x_s, 0)
-    r1n = single(s1n.cursor, "xr1n", "vss", "o2", "r", "left", x_bl, w, x_r)
-    bns = single(r1n.cursor, "xbns", "qb", "s", "vss", "left", x_s, x_blb, w)
-    qnr = single(bns.cursor, "xqnr", "q", "r", "vss", "right", x_r, x_q, 0)
-    kqn = single(qnr.cursor, "xkqn", "q", "qb", "vss", "right", x_blb, x_q, 0)
-    kbn = single(kqn.cursor, "xkbn", "qb", "q", "vss", "left", x_q, x_blb, w)
-    qni = single(kbn.cursor, "xqni", "q", "iso", "vss", "right", x_iso, x_q, 0)
+    s1n = single(y, "xs1n", "s", "o1", "vss", "right", x_blb, x_se, 0)
+    r1n = single(s1n.cursor, "xr1n", "vss", "o2", "r", "left", x_bl, w, x_mirror)
+    bns = double(r1n.cursor, "xbns", "qb", "s", "vss", "left", x_se, x_blb, w)
+    qnr = double(bns.cursor, "xqnr", "q", "r", "vss", "right", x_mirror, x_p2, 0)
+    kqn = single(qnr.cursor, "xkqn", "q", "qb", "vss", "right", x_blb, x_p2, 0)
+    kbn = single(kqn.cursor, "xkbn", "qb", "q", "vss", "left", x_p2, x_blb, w)
+    qni = single(kbn.cursor, "xqni", "q", "iso", "vss", "right", x_p1, x_p2, 0)
 
     # Tie the substrate and run vss across
     y_substrate_tie = substrate_tie(qni.bottom - PSD_NACTIV - PSD_TIE)
@@ -829,12 +933,12 @@ def sense_amp(c, cell, y_top, y_vddp):
     # Run iso across between the wells
     y_iso = y_substrate_tie - RAIL - M2_SPACE - 0.03
     c.rail(y_iso, "iso")
-    c.stack(x_iso, y_iso, m2=(M2_WIDTH, VIA_PAD), from_metal1=False)
-    c.stack(x_se, y_iso, m2=(M2_WIDTH, VIA_PAD), from_metal1=False)
+    c.stack(x_p1, y_iso, m2=(M2_WIDTH, VIA_PAD), from_metal1=False)
+    c.stack(x_bl, y_iso, m2=(M2_WIDTH, VIA_PAD), from_metal1=False)
 
     # Place the output latch pmos
     y = y_iso - RAIL / 2 - NWELL_SUBTIE - NWELL_PACTIV - 0.1
-    kbp = single(y, "xkbp", "qb", "q", "vddp", "left", x_q, x_blb, x_tail)
+    kbp = single(y, "xkbp", "qb", "q", "vddp", "left", x_p2, x_blb, x_tail)
     w_keep, l_keep, n_keep = same("sense_amp", "xkqi", "xkqp")
     if n_keep != 2:
         fail("sense_amp: xkqi and xkqp are drawn with two fingers each")
@@ -843,52 +947,62 @@ def sense_amp(c, cell, y_top, y_vddp):
     nodes, gates = keeper.piece("vddp", to_iso, "qp", to_qb, "q", to_qb, "qp", to_iso, "vddp")
     for y, net in nodes:
         if net == "q":
-            keeper.bar(y, x_q)
+            keeper.bar(y, x_p2)
             keeper.gate_pad(y, "right", x_blb, pair=[gates[1][0], gates[2][0]])
         else:
-            keeper.bar(y, x_tail if net == "vddp" else x_iso)
+            keeper.bar(y, x_tail if net == "vddp" else x_p1)
     for y, _, net in gates:
         if net == "iso":
-            keeper.gate_pad(y, "left", x_se)
+            keeper.gate_pad(y, "left", x_bl)
     x_low, x_high = min(kbp.xa0, keeper.xa0), max(kbp.xa1, keeper.xa1)
     psd_bottom = keeper.bottom - PSD_ACTIV
     c.rect("psd", x_low - PSD_GATE, psd_bottom, x_high + PSD_GATE, kbp.top + PSD_GATE)
 
     # Tie the last n-well
     tie_top = psd_bottom - PSD_TIE
-    y_last_tie = tie_top - CONT_PAD / 2
     tie_right = x_tail + 0.1
-    c.rect("activ", x_r, tie_top - CONT_PAD, tie_right, tie_top)
-    row_of_contacts(c, x_r, tie_right, y_last_tie)
-    c.rect("metal1", x_r + ACTIV_CONT - CUT_END, y_last_tie - BAR / 2, x_tail + VIA_PAD / 2, y_last_tie + BAR / 2)
+    y_last_tie = well_tie(tie_top, x_mirror, tie_right)
+    c.rect("metal1", x_mirror + ACTIV_CONT - CUT_END, y_last_tie - BAR / 2, x_tail + VIA_PAD / 2, y_last_tie + BAR / 2)
     c.via1(x_tail, y_last_tie)
     bottom = tie_top - CONT_PAD - NWELL_TIE
     c.rect("nwell", x_low - PSD_GATE - 0.2, bottom, tie_right + NWELL_TIE, kbp.top + NWELL_PACTIV)
 
-    # Run the tracks
+    # Run the tracks of the amplifier core
+    # The middle track from the precharge rail ends as a vddp shield between the p tracks.
+    track(xc, y_vddp, latch_n.nodes[-1][0])
+    c.via1(xc, y_vddp)
+    # Stop se_b and vddp on the middle track at the short via end caps, which leaves
+    # metal2 space between them, and carry vddp past se_b on metal3.
+    short = VIA / 2 + CUT_END
+    track(xc, se_b_top, se_b_bottom, end=short)
+    track(xc, vddp_top, y_well_tie, end=short)
+    track(xc, latch_n.nodes[-1][0], vddp_top, layer="metal3")
+    for y in (latch_n.nodes[-1][0], vddp_top):
+        c.via2(xc, y)
+    track(x_p1, p_top, p_bottom[0])
+    track(x_p2, p_top, p_bottom[1])
+    # Give o1 and o2 tracks of one length, so that both sides load alike
+    for x in (x_bl, x_blb):
+        track(x, latch_n.gates[0][0], r1n.gates[0][0])
+    for x in (x_se, x_mirror):
+        track(x, y_se, se_bottom)
+    for x in (x_edge, x_tail):
+        track(x, se_late_top, se_late_bottom)
+    track(x_edge, y_well_tie, r1n.gates[0][0])
+    track(x_tail, y_well_tie, y_last_tie)
+
+    # Run the tracks of the output stage
     q_y = [y for y, net in nodes if net == "q"][0]
     qp_y = [y for y, net in nodes if net == "qp"]
-    track(x_p1, p_top, latch_p.bottom)
-    track(x_p2, p_top, latch_p.bottom)
-    track(x_blb, latch_n.nodes[1][0], s1n.gates[0][0])
-    track(x_bl, latch_n.gates[0][0], r1n.gates[0][0])
-    for x in (x_se, w - x_se):
-        track(x, vss_y[0], latch_p.bottom)
-    track(x_tail, latch_p.top, y_last_tie)
-    track(x_vddp_left, s1p.nodes[0][0], y_well_tie)
-    track(x_s, s1p.nodes[1][0], bns.gates[0][0])
-    track(x_r, r1p.nodes[0][0], qnr.gates[0][0])
+    # Start r level with s, since each runs beside an o track
+    track(x_se, s1p.nodes[1][0], bns.nodes[1][0])
+    track(x_mirror, s1p.nodes[1][0], qnr.nodes[1][0])
     track(x_blb, bns.nodes[0][0], q_y)
-    track(x_q, qnr.nodes[0][0], q_y)
-    track(x_iso, qni.gates[0][0], y_iso)
-    track(x_se, y_iso, gates[-1][0])
-    track(x_iso, qp_y[0], qp_y[1])
-    c.label("metal2", x_q, q_y, "q", (x_q - M2_WIDTH / 2, q_y - 0.1, x_q + M2_WIDTH / 2, q_y + 0.1))
-
-    # Feed vddp down the middle from the precharge rail
-    track(xc, y_vddp, vddp_top)
-    c.via1(xc, y_vddp)
-    latch_p.via_pad(xc, vddp_top)
+    track(x_p2, qnr.nodes[0][0], q_y)
+    track(x_p1, qni.gates[0][0], y_iso)
+    track(x_bl, y_iso, gates[-1][0])
+    track(x_p1, qp_y[0], qp_y[1])
+    c.label("metal2", x_p2, q_y, "q", (x_p2 - M2_WIDTH / 2, q_y - 0.1, x_p2 + M2_WIDTH / 2, q_y + 0.1))
     return bottom, bl_end
 
 

@@ -4,12 +4,13 @@
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gen_netlists  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 WORDS = 16
 BITS = 16
-ROW_WIRE_FF = 7.5
+ROW_WIRE_FF = gen_netlists.WIRE_ROW_FF
 
 # Bit 0 is the drawn column, which the sign-off configuration simulates from
 # its flat extraction, so its cell nodes are xcell0_q rather than xcell0.q

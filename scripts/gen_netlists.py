@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 WORDS = 16
 BITS = 16
 
-# Wire estimates at 0.15 fF/um from the planned pitches (3.0 um by 4.0 um cells)
-WIRE_ROW_FF = 7.5      # a line across 16 columns, about 50 um
+# Wire estimates at 0.15 fF/um from the drawn column's 5.06 um pitch
+WIRE_ROW_FF = 12.1     # a line across 16 columns, about 81 um
 WIRE_LOCAL_FF = 3.0    # a short run between neighbouring blocks, about 20 um
 DECAP_UNITS = 5
 
@@ -81,7 +81,7 @@ def fusret():
         "",
         "* periphery decoupling, thin-oxide MOS caps on vddp only",
         "* About 1.3 pF each in ten 1 um fingers; they sit on the switched rail and leak",
-        "* nothing in retention. Five units hold the droop when se fires to about 6.7% at ff.",
+        "* nothing in retention. The periphery header's resistance sets most of the droop.",
     ]
     lines += decap_lines("vss")
     lines += [
