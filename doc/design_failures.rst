@@ -183,7 +183,7 @@ the word line was added to the pair's output, which later moved se about 60 ps):
      - 205
      - 558
 
-The extracted bitline carries 12 fF of wiring against the 20.5 fF that the load copy's
+The extracted bitline carries 14 fF of wiring against the 20.5 fF that the load copy's
 estimates present to a read with blb floating, so the drawn column's differential is
 larger than the schematic's at the same se. See doc/runs.rst for the figures on the
 extraction.

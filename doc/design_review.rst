@@ -208,7 +208,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - serious
      - The load copy and the sense_offset bench carry 5 fF of bl-to-blb coupling. The
        drawn column runs vdda between bl and blb and vss shields at both edges, so the
-       extraction shows 0.08 fF of coupling and 12 fF of wiring a bitline.
+       extraction shows 0.11 fF of coupling and 14.0 fF of wiring a bitline.
      - bitline bench and bl_margin goal on the extracted bit 0.
    * - 27
      - A layout fault cannot be caught in fusret.toml, and a circuit fault inside the

@@ -207,9 +207,13 @@ def power_figures(waves, vdd, vret):
     current_vret = -column(waves, "i(vret)")
     ivdd = mean_over(waves, current_vdd, start, stop)
     ivret = mean_over(waves, current_vret, start, stop)
+    first, last = seq.read_window()
+    read_power = (vdd * mean_over(waves, current_vdd, first, last)
+                  + vret * mean_over(waves, current_vret, first, last))
     return {"active_mw": (vdd * ivdd + vret * ivret) * 1e3,
             "ivdd_active_ua": ivdd * 1e6,
-            "ivret_active_ua": ivret * 1e6}
+            "ivret_active_ua": ivret * 1e6,
+            "read_pj": read_power * seq.PERIOD_NS * 1e-9 * 1e12}
 
 
 def rail_figures(waves, vdd):

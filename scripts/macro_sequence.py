@@ -79,10 +79,11 @@ class Sequence:
     INVERSE = INVERSE
     TAIL_NS = PERIOD_NS
 
-    def __init__(self, name, commands, active_edges, timed_wake):
+    def __init__(self, name, commands, active_edges, read_edge, timed_wake):
         self.name = name
         self.COMMANDS = commands
         self.active_edges = active_edges
+        self.read_edge = read_edge
         # A wake whose ret fell before the run started has no edge to time from.
         self.timed_wake = timed_wake
 
@@ -153,6 +154,10 @@ class Sequence:
         times = self.edge_times()
         return [(first_read, times[first_read] - 0.5) for _, first_read, _ in self.wake_edges()]
 
+    def read_window(self):
+        """Back-to-back read cycles at the end of the run, for the energy of a read."""
+        return self.edge_times()[self.read_edge], self.stop_time()
+
     def active_window(self):
         """Edges bounding the alternating write and read cycles used for active power."""
         times = self.edge_times()
@@ -160,8 +165,9 @@ class Sequence:
         return times[first], times[last]
 
 
-MACRO = Sequence("macro", MACRO_COMMANDS, active_edges=(3, 11), timed_wake=True)
-COLUMN_READ = Sequence("column_read", COLUMN_READ_COMMANDS, active_edges=(2, 8), timed_wake=False)
+MACRO = Sequence("macro", MACRO_COMMANDS, active_edges=(3, 11), read_edge=15, timed_wake=True)
+COLUMN_READ = Sequence("column_read", COLUMN_READ_COMMANDS, active_edges=(2, 8), read_edge=8,
+                       timed_wake=False)
 SEQUENCES = {sequence.name: sequence for sequence in (MACRO, COLUMN_READ)}
 
 # The whole macro's sequence, by its old names
@@ -175,3 +181,4 @@ wake_edges = MACRO.wake_edges
 words_before = MACRO.words_before
 cell_check_times = MACRO.cell_check_times
 active_window = MACRO.active_window
+read_window = MACRO.read_window

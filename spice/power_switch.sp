@@ -20,9 +20,10 @@ Xper1 vddp hp_n vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 * periphery header, main fingers
 * The sense-window droop is mostly the drop across this header while se fires, not
-* the charge taken from the decoupling: at ff, 85 C 400 um gave 7.0%, 800 um 4.8% and
-* 1000 um 4.2% against the 5% budget. Its leakage in retention flows into the unpowered
-* periphery, not into the array rail.
-Xper2 vddp hp2_n vdd vdd sg13_hv_pmos w=1000u l=0.45u ng=100
+* the charge taken from the decoupling. With the resized sense amplifier, at ff, 85 C
+* 1000 um at 0.45 um gave 6.0%, 1600 um at 0.45 um 4.4% and 1400 um at the minimum
+* hv length 4.3% against the 5% budget. Its leakage in retention flows into the
+* unpowered periphery, not into the array rail.
+Xper2 vddp hp2_n vdd vdd sg13_hv_pmos w=1400u l=0.40u ng=140
 
 .ends power_switch

@@ -246,6 +246,27 @@ def test_sequence_reads_and_wakes():
     assert seq.stop_time() == 570.0
 
 
+def test_read_window_holds_reads_only():
+    first, last = seq.read_window()
+    reads = {index for index, _, _ in seq.expected_reads()}
+    edges = [index for index, time in enumerate(seq.edge_times()) if first <= time < last]
+    print(f"read window {first} to {last} ns, edges {edges}")
+    assert edges and set(edges) <= reads
+    assert (first, last) == (510.0, 570.0)
+
+
+def test_read_energy_follows_the_read_cycles(tmp_path):
+    # double the vdd current from the first read edge of the window on
+    waves = signals()
+    first, _ = seq.read_window()
+    waves["i(vdd)"].append([(0.0, 0.0), (first - 0.05, 0.0), (first + 0.05, -IVDD)])
+    write_run(tmp_path)
+    write_waves(tmp_path, waves)
+    values = figures(run_check(tmp_path))
+    assert values["read_pj"] == pytest.approx((VDD * 2 * IVDD + VRET * IVRET) * 20e-9 * 1e12, abs=0.01)
+    assert values["active_mw"] == pytest.approx(0.1207, abs=0.0005)
+
+
 def test_write_with_ret_high_is_ignored():
     words = seq.words_before(14)
     print(f"word 5 before the second wake read: {words[5]:04x}")
@@ -278,6 +299,7 @@ def test_correct_run(tmp_path):
     assert values["active_mw"] == pytest.approx(0.1207, abs=0.0005)
     assert values["ivdd_active_ua"] == pytest.approx(100.0, abs=0.5)
     assert values["ivret_active_ua"] == pytest.approx(1.0, abs=0.01)
+    assert values["read_pj"] == pytest.approx((VDD * IVDD + VRET * IVRET) * 20e-9 * 1e12, abs=0.005)
     assert values["vddp_sense_min_v"] == pytest.approx(VDD - DIP_V, abs=0.002)
     assert values["vddp_droop_pct"] == pytest.approx(5.0, abs=0.1)
     assert values["vddp_edge_deficit_mv"] == pytest.approx(SAG_V * 1e3, abs=0.5)
