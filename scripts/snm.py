@@ -96,7 +96,6 @@ def lobe_squares(q_forced, qb_forced):
     # crossing is placed between the nonzero samples on either side.
     nonzero = np.nonzero(gap != 0)[0]
     flips = np.nonzero(np.sign(gap[nonzero[:-1]]) != np.sign(gap[nonzero[1:]]))[0]
-    changes = nonzero[flips]
     best = None
     for before, after in zip(nonzero[flips], nonzero[flips + 1]):
         fraction = gap[before] / (gap[before] - gap[after])
@@ -111,11 +110,11 @@ def lobe_squares(q_forced, qb_forced):
         return []
 
     # measure the lobe on each side of the metastable point
+    # Each side runs to the end of the curves. With a weak pull-up the two curves can
+    # lie within microvolts of each other near the metastable point and cross there
+    # several times, and a side cut at the next crossing then measured a sliver.
     index = best[0]
-    left_end = changes[changes < index]
-    right_end = changes[changes > index]
-    spans = [((left_end[-1] + 1) if left_end.size else 0, index + 1),
-             (index + 1, (right_end[0] + 1) if right_end.size else gap.size)]
+    spans = [(0, index + 1), (index + 1, gap.size)]
     squares = []
     for start, stop in spans:
         if stop <= start:

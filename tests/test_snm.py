@@ -72,6 +72,35 @@ def test_scales_with_rail():
     assert snm.snm(q_forced, qb_forced) == pytest.approx(0.25, abs=0.005)
 
 
+def weak_inverter(x):
+    """Inverter whose middle has a slope of -1.05, as a weak hv pull-up gives at low supply."""
+    return np.interp(x, [0.0, 0.3, 0.4, 0.6, 0.7, 1.0], [1.0, 1.0, 0.605, 0.395, 0.0, 0.0])
+
+
+def sign_changes(q_forced, qb_forced):
+    u_a, v_a = snm.rotate(*q_forced)
+    u_b, v_b = snm.rotate(qb_forced[1], qb_forced[0])
+    u = np.linspace(max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1]), snm.GRID_POINTS)
+    gap = np.interp(u, u_a, v_a) - np.interp(u, u_b, v_b)
+    gap = gap[gap != 0]
+    return int(np.sum(np.sign(gap[:-1]) != np.sign(gap[1:])))
+
+
+def test_curves_that_touch_near_the_metastable_point():
+    # A small ripple on one curve makes it cross the other three times in the middle.
+    sweep = np.linspace(0.0, 1.0, 4001)
+    ripple = 0.003 * np.sin(2 * np.pi * (sweep - 0.5) / 0.1) * (np.abs(sweep - 0.5) < 0.1)
+    clean = ((sweep, weak_inverter(sweep)), (sweep, weak_inverter(sweep)))
+    rippled = ((sweep, weak_inverter(sweep)), (sweep, weak_inverter(sweep) + ripple))
+    expected = snm.snm(*clean)
+    margin = snm.snm(*rippled)
+    print(f"crossings {sign_changes(*clean)} clean, {sign_changes(*rippled)} rippled; "
+          f"SNM {expected * 1000:.1f} mV clean, {margin * 1000:.1f} mV rippled")
+    assert sign_changes(*rippled) >= 3
+    assert expected > 0.15
+    assert margin == pytest.approx(expected, abs=0.005)
+
+
 def test_single_lobe_is_zero():
     sweep = np.linspace(0.0, 1.0, 2001)
     q_forced = (sweep, inverter(sweep, 0.5))
