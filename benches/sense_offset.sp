@@ -48,20 +48,33 @@ xdut bl blb se_dut iso q vddp 0 sense_amp
 cq q 0 10f
 
 * the other 15 amplifiers on se
-* One instance with m=15 stands for them. All fifteen see the same 100 mV input
-* and decide the same way, far from their flip point, so sharing one mismatch
-* draw leaves the se edge unchanged and saves solving fourteen copies.
+* Repeated instances, because ngspice can drop an m on a subcircuit of our own.
 vblx blx 0 {vdd}
 vblbx blbx 0 {vdd-0.1}
-xload blx blbx se iso qload vddp 0 sense_amp m=15
+xload1 blx blbx se iso ql1 vddp 0 sense_amp
+xload2 blx blbx se iso ql2 vddp 0 sense_amp
+xload3 blx blbx se iso ql3 vddp 0 sense_amp
+xload4 blx blbx se iso ql4 vddp 0 sense_amp
+xload5 blx blbx se iso ql5 vddp 0 sense_amp
+xload6 blx blbx se iso ql6 vddp 0 sense_amp
+xload7 blx blbx se iso ql7 vddp 0 sense_amp
+xload8 blx blbx se iso ql8 vddp 0 sense_amp
+xload9 blx blbx se iso ql9 vddp 0 sense_amp
+xload10 blx blbx se iso ql10 vddp 0 sense_amp
+xload11 blx blbx se iso ql11 vddp 0 sense_amp
+xload12 blx blbx se iso ql12 vddp 0 sense_amp
+xload13 blx blbx se iso ql13 vddp 0 sense_amp
+xload14 blx blbx se iso ql14 vddp 0 sense_amp
+xload15 blx blbx se iso ql15 vddp 0 sense_amp
 
 .control
 set num_threads=1
 * Gear with reltol 1e-4: looser settings moved a sample's offset from 23 mV to 29 mV
 * (reltol 5e-4) and 75 mV (trapezoidal), and some stopped with a timestep too small.
-* Every run needs a fresh operating point. Direct Newton and gmin stepping
-* both fail or take 100 iterations more here, so source stepping is used.
-option method=gear reltol=1e-4 noopiter gminsteps=0
+* Every run needs a fresh operating point, and direct Newton never finds it
+* here, so gmin stepping starts at once. Source stepping alone was faster but
+* failed on one sample of fifty at ss.
+option method=gear reltol=1e-4 noopiter
 save v(q) v(se_dut) v(vddp) v(bl)
 let common = @vddp[dc]
 let half = 0
@@ -189,6 +202,7 @@ end
 * A replay whose q moves by more than 5 ps voids the search.
 let upper = common + 0.03
 let lower = common - 0.03
+let stop = live + shift + 50e-12
 alter vbl dc = $&upper
 alter vblb dc = $&lower
 tran 100p $&stop

@@ -62,9 +62,46 @@ were run at ff, 85 C, where the droop is worst (macro bench, schematic):
      - 8.2%
 
 The droop falls more slowly than the capacitance grows, and faster caps of the same area
-change nothing, so decoupling alone is a poor fix. Five fast units are kept. The row
-vddp_droop stays open; the next step is to cut the charge drawn when se fires, with a
-smaller latch tail and a lighter se line.
+change nothing, so decoupling alone is a poor fix. Five fast units are kept.
+
+The charge drawn from vddp between wl_en rising and 0.5 ns after se was then measured in
+the bitline bench, each block on a supply of its own (tt, nominal, first-cut amplifier):
+436 fC in the 16 sense amplifiers, 283 fC in the timing block (mostly the se line and its
+16 tails), 119 fC in the decoder, 845 fC in all. The smaller read swing moved little of it,
+because a read discharges the bitlines into vss, not vddp. The amplifier resized for its
+offset draws more (1,385 fC in all at ff), because its o nodes are held at vddp for an
+inverter pair after se while the tail conducts. A pulse of about 1.4 mA through the 60 ohm
+periphery header accounts for most of the droop, so the header rather than the decoupling
+was the lever (macro bench, ff, 85 C, extracted column):
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplifier
+     - periphery header (main fingers)
+     - droop
+   * - first cut
+     - 400 um, L = 0.45 um
+     - 7.0%
+   * - first cut
+     - 800 um, L = 0.45 um
+     - 4.8%
+   * - first cut
+     - 1000 um, L = 0.45 um
+     - 4.2%
+   * - resized
+     - 1000 um, L = 0.45 um
+     - 6.0%
+   * - resized
+     - 1600 um, L = 0.45 um
+     - 4.4%
+   * - resized
+     - 1400 um, L = 0.40 um
+     - 4.3%
+
+The header is now 1400 um at the minimum hv length. Its gate is driven by the kit's
+sg13g2_buf_16 in fusret_ctrl, and its leakage in retention goes into the unpowered
+periphery rather than the array rail.
 
 Slow macro transient
 --------------------
@@ -195,3 +232,15 @@ scripts/macro_check.py skipped a dout bit whose expected edge it did not find in
 cycle, so read_access_ns could leave bits out unseen. Every bit whose value changes
 between two reads must now show its edge inside the cycle, and a bit that does not
 counts as an error (missing_edges), which also withholds read_access_ns.
+
+Read SNM sliver at low supply
+-----------------------------
+
+The read_snm bench at fs, 1.08 V, 85 C (a corner crossing) printed 0.44 mV on the nominal
+cell and 0.72 mV on one of 30 samples, whose other lobe was 144 mV. With the thick-oxide
+pull-up weak at low supply, the two butterfly curves lie within 10 uV of each other for
+about 0.1 V around the metastable point and cross there three times. scripts/snm.py bounded
+each lobe at the next crossing, so one side measured the sliver between two of them. Each
+lobe now runs from the metastable point to the end of the curves, and the same sample gives
+136 mV. The 30 samples at fs and ff, 1.08 V, 85 C give 101 mV (mean - 3 sigma) against
+80 mV. A test with a rippled curve that crosses three times covers the case.
