@@ -3,28 +3,20 @@ sense amplifier offset, binary search with the real se driver
 .include ../spice/timing.sp
 .include ../spice/sense_amp.sp
 
+* circuit of the run, 0 for the recorded access and 1 for the search
+.param replay = 0
+
+* amplifier under test and its output load
+* It stays the first instance of the deck, so its mismatch draw is the same
+* in both circuits. Its own copy of vddp gives the check at the end a current
+* that follows that draw.
+vddpdut vddp_dut 0 {vdd}
+xdut bl blb se_dut iso q vddp_dut 0 sense_amp
+cq q 0 10f
+
 * supplies
 vddp vddp 0 {vdd}
 vbench vbench 0 {vdd}
-
-* access clock and controls through kit buffers
-* iso starts high so that every trial starts from q = 0, and falls with the
-* clock edge, which saves the solver a separate edge.
-vclk clk_in 0 pulse(0 {vdd} 0.4n 100p 100p 4n 20n)
-xbclk clk_acc clk_in vbench 0 sg13g2_buf_4
-vwr wr_in 0 0
-xbwr wr wr_in vbench 0 sg13g2_buf_4
-viso iso_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
-xbiso iso iso_in vbench 0 sg13g2_buf_4
-
-* timing block, se driver under test
-xtiming clk_acc wr pre_n wl_en se wr_en vddp 0 timing
-
-* estimated wire on the row-wide controls
-cwse se 0 7.5f
-cwpre pre_n 0 7.5f
-cwwl wl_en 0 7.5f
-cwwr wr_en 0 7.5f
 
 * bitlines of the amplifier under test
 * The bitlines are set through 1 MOhm, so during a decision the input sees a
@@ -38,14 +30,27 @@ cbl bl 0 30f
 cblb blb 0 30f
 cblblb bl blb 5f
 
-* amplifier under test and its output load
-* Its se pin hangs on the driver through rse, and on vrep instead while the
-* search replays the recorded edge.
+.if (replay == 0)
+
+* access clock and controls through kit buffers
+* iso starts high so that the access starts from q = 0, and falls with the
+* clock edge, which saves the solver a separate edge.
+vclk clk_in 0 pulse(0 {vdd} 0.4n 100p 100p 4n 20n)
+xbclk clk_acc clk_in vbench 0 sg13g2_buf_4
+vwr wr_in 0 0
+xbwr wr wr_in vbench 0 sg13g2_buf_4
+viso iso_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
+xbiso iso iso_in vbench 0 sg13g2_buf_4
+
+* timing block, se driver under test
+xtiming clk_acc wr pre_n wl_en se wr_en vddp 0 timing
 rse se se_dut 1
-rrep se_rep se_dut 1e12
-vrep se_rep 0 pwl(0 0 1n 0)
-xdut bl blb se_dut iso q vddp 0 sense_amp
-cq q 0 10f
+
+* estimated wire on the row-wide controls
+cwse se 0 7.5f
+cwpre pre_n 0 7.5f
+cwwl wl_en 0 7.5f
+cwwr wr_en 0 7.5f
 
 * the other 15 amplifiers on se
 * Repeated instances, because ngspice can drop an m on a subcircuit of our own.
@@ -67,6 +72,14 @@ xload13 blx blbx se iso ql13 vddp 0 sense_amp
 xload14 blx blbx se iso ql14 vddp 0 sense_amp
 xload15 blx blbx se iso ql15 vddp 0 sense_amp
 
+.else
+
+* se replayed from the recorded access, iso pulsed at the start
+viso iso 0 pwl(0 {vdd} 0.05n {vdd} 0.1n 0)
+vrep se_dut 0 pwl(0 0 1n 0)
+
+.endif
+
 .control
 set num_threads=1
 * Gear with reltol 1e-4: looser settings moved a sample's offset from 23 mV to 29 mV
@@ -75,41 +88,49 @@ set num_threads=1
 * here, so gmin stepping starts at once. Source stepping alone was faster but
 * failed on one sample of fifty at ss.
 option method=gear reltol=1e-4 noopiter
-save v(q) v(se_dut) v(vddp) v(bl)
+save v(q) v(se_dut) v(vddp) v(bl) i(vddpdut)
 let common = @vddp[dc]
-let half = 0
+let half = common / 2
 let live = 0
+let leak = 0
 let stop = 0
 let shift = 0
 let edge = 0
 set failed = 0
 
 * time q after se for a 60 mV differential, six times the offset budget
+* The access pauses once q is valid and runs on to twice the delay after se,
+* which is all that the search replays.
 let upper = common + 0.03
 let lower = common - 0.03
 alter vbl dc = $&upper
 alter vblb dc = $&lower
+stop when v(q) > $&half
 tran 100p 3.2n
-let half = v(vddp)[0] / 2
 meas tran serise when v(se_dut)=half rise=1 > /dev/null
 meas tran qrise when v(q)=half rise=1 > /dev/null
+let stop = qrise + (qrise - serise)
+delete all
+stop when time > $&stop
+resume
+delete all
 let delay = (qrise - serise) * 1e9
 echo "q_delay_ns = $&delay"
 
-* report the kickback as the largest dip of the high bitline
+* report the kickback as the largest dip of the high bitline in that time
 meas tran blmin min v(bl) > /dev/null
 let kick = (upper - blmin) * 1000
 echo "kick_mv = $&kick"
 
 * record the se edge at the amplifier for the search
 * The trials replay it from 0.3 ns before se to twice the delay after, moved
-* to start 0.2 ns into the run, so they skip the clock and the timing chain.
-* Points 20 ps apart on the edge and 100 ps apart after it are kept, because
-* each corner of the replay is a breakpoint for the solver.
+* to start 0.2 ns into the run. Points 20 ps apart on the edge and 100 ps
+* apart after it are kept, because each corner of the replay is a breakpoint
+* for the solver.
 let live = qrise
+let leak = i(vddpdut)[0]
 let first = serise - 0.3e-9
 let shift = 0.2e-9 - first
-let stop = qrise + (qrise - serise)
 let count = length(time)
 let edge = vector(200)
 let edge[0] = 0
@@ -133,13 +154,11 @@ let edge = edge[0, 2 * taken - 1]
 let stop = stop + shift
 destroy all
 
-* hang the amplifier on the replay and keep the driver idle
+* rebuild the deck with the amplifier alone on the replayed edge
 * The recorded edge carries the amplifier's own load on se, and a trial
-* differs from the recorded run only by millivolts at the inputs.
-alter rse = 1e12
-alter rrep = 1
-alter @vclk[pulse] = [ 0 0 0.4n 100p 100p 4n 20n ]
-alter @viso[pwl] = [ 0 $&common 0.05n $&common 0.1n 0 ]
+* differs from the recorded access only by millivolts at the inputs.
+alterparam replay = 1
+reset
 alter @vrep[pwl] = [ $&edge ]
 
 * search the flip point from 0 mV, stepping out by 4, 8, 16, 32 and 64 mV until
@@ -198,8 +217,10 @@ while done = 0
   end
 end
 
-* check the replay against the recorded run at 60 mV
-* A replay whose q moves by more than 5 ps voids the search.
+* check the replay against the recorded access at 60 mV
+* A replay whose q moves by more than 5 ps, or whose amplifier draws another
+* current from vddp before se, and so has another mismatch draw, voids the
+* search.
 let upper = common + 0.03
 let lower = common - 0.03
 let stop = live + shift + 50e-12
@@ -209,6 +230,10 @@ tran 100p $&stop
 meas tran qreplay when v(q)=half rise=1 > /dev/null
 let slip = abs(qreplay - shift - live)
 if slip > 5e-12
+  set failed = 1
+end
+let drift = abs(i(vddpdut)[0] - leak) / abs(leak)
+if drift > 0.01
   set failed = 1
 end
 

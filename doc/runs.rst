@@ -1,12 +1,98 @@
 Recorded runs
 =============
 
-These runs were made outside CI, on the schematic with estimated wire loads, and are
-kept here with the command that made them. CI's own figures are in the README's results
-table.
+These runs were made outside CI and are kept here with the command that made them. Each
+says whether bit 0 was the drawn column's extraction or a schematic. CI's own figures are
+in the README's results table.
 
-Macro bench at every corner
----------------------------
+Macro tolerance
+---------------
+
+The tt macro deck was run three times from the deck that ``signoff sim signoff/fusret.toml
+macro --corner tt --at temp=25 --samples 0`` wrote, with only the options line and the
+step limit changed, one ngspice process each on a machine busy with other runs. These runs
+came before the column was drawn, with bit 0 a schematic without bitline wires, and before
+the amplifier was resized.
+
+.. list-table:: Macro bench at tt, schematic
+   :header-rows: 1
+
+   * - tolerance, step limit
+     - time points
+     - CPU time
+     - read access (ns)
+     - wake-up (ns)
+     - active power (mW)
+     - vddp droop (%)
+     - bit-0 differential (mV)
+   * - reltol 1e-4, 200 ps
+     - 8,650
+     - about 15 min
+     - 1.856
+     - 40.877
+     - 0.1566
+     - 6.78
+     - 1144
+   * - default, 200 ps
+     - 4,676
+     - 441 s
+     - 1.880
+     - 40.901
+     - 0.1569
+     - 6.53
+     - 1074
+   * - default, 1 ns
+     - 2,901
+     - 364 s
+     - 1.880
+     - 40.901
+     - 0.1540
+     - 6.53
+     - 1078
+
+The default tolerance moves read access by 24 ps and the droop by 0.25 points, far inside
+the margins of both rows, and the 1 ns step limit changes only the power average by 2%
+through the coarser sampling of the supply current. The macro and column_read benches run
+at the default tolerance with a 1 ns step limit. The ss stop that had forced reltol 1e-4
+is traced in doc/design_failures.rst.
+
+CPU time of each bench
+----------------------
+
+Each figure is the CPU time of one run, taken from ``/usr/bin/time`` around ``signoff sim``
+with one core, or from the ngspice process of a run, on this 8-core machine while other
+runs shared it.
+
+.. list-table:: CPU time a run
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - CPU time a run
+   * - macro
+     - 6
+     - 6.6 min (tt, extracted column)
+   * - column_read
+     - 2
+     - about 4 min (ss)
+   * - bitline
+     - 150
+     - 13 to 16 s
+   * - sense_offset
+     - 250
+     - OFFSET_CPU
+   * - read_snm, hold_snm
+     - 120, 600
+     - about 1 s
+   * - retention
+     - 2
+     - 17 s
+   * - decoder
+     - 5
+     - 133 s
+
+First-cut macro bench at every corner
+-------------------------------------
 
 These runs were made with three 10 um by 10 um decoupling caps on vddp and the default
 tolerance. The sign-off figures with the blocks as committed are in the README and the

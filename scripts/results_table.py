@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""Write the results table of the last sign-off run into README.md."""
+"""Write the results tables of the last sign-off runs into README.md."""
 
 import datetime
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build/signoff/fusret"
+CONFIGS = ["column", "fusret"]
 BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
+
+# Benches whose netlist holds bit 0's column, which comes from its extraction
+EXTRACTED = {"macro", "bitline", "retention", "column_read"}
+DRAWN = {"rules"}
 
 
 def verdict(report_path):
@@ -22,36 +27,77 @@ def verdict(report_path):
     return text, stamp
 
 
-def block(table, verdict_text, stamp):
-    lines = [
-        BEGIN,
-        f"From `signoff run signoff/fusret.toml` of {stamp:%Y-%m-%d %H:%M} UTC, whose verdict was "
-        f"SIGNOFF {verdict_text}: every failure is an open item of signoff/pending. Every figure is "
-        "from the schematic, and Where gives the corner, temperature and mismatch samples of the "
-        "worst value.",
-        "",
-        table.strip(),
-        END,
-    ]
+def spec_rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, by their about text."""
+    rows = {}
+    pending = [ROOT / "signoff" / f"{config}.toml"]
+    while pending:
+        data = tomllib.loads(pending.pop().read_text())
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            pending.append(ROOT / name)
+        for row in data.get("spec", []):
+            rows[row["about"]] = row["figure"].split(".")[0]
+    return rows
+
+
+def netlist(bench):
+    if bench in EXTRACTED:
+        return "extracted column as bit 0, other blocks schematic"
+    if bench in DRAWN:
+        return "drawn column (GDS)"
+    return "schematic"
+
+
+def annotate(table, rows):
+    """Add a Netlist column after Status, from the bench that prints each row's figure."""
+    lines = table.strip().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        raise ValueError("not a results table")
+    out = [lines[0] + " Netlist |", lines[1] + "---|"]
+    for line in lines[2:]:
+        about = line.split("|")[1].strip()
+        if about not in rows:
+            raise ValueError(f"row {about!r} is in no [[spec]] of the configuration")
+        out.append(line + f" {netlist(rows[about])} |")
+    return "\n".join(out)
+
+
+def block(sections):
+    lines = [BEGIN]
+    for config, table, verdict_text, stamp in sections:
+        lines += [
+            f"From `signoff run signoff/{config}.toml` of {stamp:%Y-%m-%d %H:%M} UTC, whose verdict was "
+            f"SIGNOFF {verdict_text}: every failure is an open item of signoff/pending. Netlist says "
+            "where each figure comes from, and Where gives the corner, temperature and mismatch "
+            "samples of the worst value.",
+            "",
+            table,
+            "",
+        ]
+    lines.append(END)
     return "\n".join(lines)
 
 
 def main():
-    table_path = RUN / "spec/table.md"
-    report_path = RUN / "report.json"
-    for path in (table_path, report_path):
-        if not path.is_file():
-            print(f"results_table: {path.relative_to(ROOT)} is missing; run signoff first", file=sys.stderr)
+    sections = []
+    for config in CONFIGS:
+        run = ROOT / "build/signoff" / config
+        table_path = run / "spec/table.md"
+        report_path = run / "report.json"
+        for path in (table_path, report_path):
+            if not path.is_file():
+                print(f"results_table: {path.relative_to(ROOT)} is missing; run signoff first",
+                      file=sys.stderr)
+                return 1
+        try:
+            verdict_text, stamp = verdict(report_path)
+            table = annotate(table_path.read_text(), spec_rows(config))
+        except (ValueError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
+            print(f"results_table: {config}: {error}", file=sys.stderr)
             return 1
-    try:
-        verdict_text, stamp = verdict(report_path)
-    except (ValueError, json.JSONDecodeError) as error:
-        print(f"results_table: {error}", file=sys.stderr)
-        return 1
-    table = table_path.read_text()
-    if not table.startswith("| Row |"):
-        print(f"results_table: {table_path} is not a results table", file=sys.stderr)
-        return 1
+        sections.append((config, table, verdict_text, stamp))
+        print(f"results_table: {config} run of {stamp:%Y-%m-%d %H:%M} UTC")
     readme_path = ROOT / "README.md"
     readme = readme_path.read_text()
     if readme.count(BEGIN) != 1 or readme.count(END) != 1:
@@ -59,8 +105,8 @@ def main():
         return 1
     head, rest = readme.split(BEGIN)
     _, tail = rest.split(END)
-    readme_path.write_text(head + block(table, verdict_text, stamp) + tail)
-    print(f"results_table: README.md updated from the run of {stamp:%Y-%m-%d %H:%M} UTC")
+    readme_path.write_text(head + block(sections) + tail)
+    print("results_table: README.md updated")
     return 0
 
 

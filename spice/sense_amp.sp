@@ -3,16 +3,16 @@
 .subckt sense_amp bl blb se iso q vddp vss
 
 * tail switch
-* Narrow enough that the input pair integrates at a low overdrive. 2.5 um keeps
-* q within 0.45 ns of se at ss, where 2 um gave 0.46 ns, while 3 um adds 0.8 mV
-* of offset at ff. Every amplifier's tail loads se.
+* Narrow enough that the input pair integrates at a low overdrive. 2.5 um gives
+* q 0.44 ns after se at ss, where 2 um gave 0.46 ns, and 3 um adds 0.8 mV of
+* offset at ff. Every amplifier's tail loads se.
 xtail tail se vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 
 * input pair
 * NMOS, because the bitlines sit near vddp. At minimum length the threshold is
 * about 0.1 V above that of the latch NMOS, so the pair leaves saturation later.
-* 12 um x 0.13 um (1.56 um2) gives 4.4 mV sigma of threshold for the pair, which
-* with the length spread is 5 of the 7 mV of offset at ff.
+* 12 um x 0.13 um (1.56 um2) gives 4.4 mV sigma of threshold for the pair,
+* which with the length spread makes about 5 of the 7.7 mV of offset at ff.
 xin1 p1 bl tail vss sg13_lv_nmos w=12u l=0.13u ng=8
 xin2 p2 blb tail vss sg13_lv_nmos w=12u l=0.13u ng=8
 
@@ -36,8 +36,8 @@ xpp2 p2 se vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
 * The o nodes are held at vddp for one inverter pair after se. Meanwhile the p
 * nodes spread to about three times the input, and the latch NMOS cannot couple
 * the faster p node onto the opposite o node, which first drove the latch the
-* wrong way. A longer hold lets the tail pull the pair into triode: inverters
-* of L = 0.25 um doubled the offset at ff.
+* wrong way. A longer hold lets the tail pull the pair into triode, and
+* inverters of L = 0.25 um raised the offset at ff by a third.
 xdl1n se_b se vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdl1p se_b se vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
 xdl2n se_late se_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -50,7 +50,7 @@ xpo2 o2 se_late vddp vddp sg13_lv_pmos w=1.5u l=0.13u ng=1
 * latch placed there loaded o1 and o2 by an amount that depended on the stored
 * bit, which gave 8 mV of hysteresis at tt. The strong NMOS sets a low trip
 * point, so only a node that has regenerated fires its side. At the flip point
-* s and r never stand above 0.3 of the rail together.
+* s and r never stand above 0.35 of the rail together.
 xs1n s o1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xs1p s o1 vddp vddp sg13_lv_pmos w=0.8u l=0.13u ng=1
 xr1n r o2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -50,7 +50,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-24 08:30 UTC, whose verdict wa
 | vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.1007 | mV | ff | 0.0082653 | 0.1007 | met on the schematic |
 <!-- results:end -->
 
-The table is written by `python3 scripts/results_table.py` from the last `signoff run`. Read access is still to be judged on the extracted column, and the rows that show no figure (the model, the logic bench and the stock flow) are not built yet; signoff/pending lists them with every other open item. Every figure in it comes from the schematic (transistors with estimated wire loads); no block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column: DRC, LVS, its own rule check and read access with its extraction as bit 0. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The rows that show no figure (the model, the logic bench and the stock flow) are not built yet, and signoff/pending lists them with every other open item.
 
 ## Getting started
 
