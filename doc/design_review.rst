@@ -158,13 +158,20 @@ that coverage is still open. Open items are also listed in signoff/pending.
        latch devices, and the high bitline was kicked down by about 0.38 V when se fired.
        Both eat the margin once the swing is small.
      - serious
-     - SA_FIX
+     - The StrongARM was resized (spice/sense_amp.sp): a 12 um by 0.13 um input pair
+       in 8 fingers, 3 um by 0.25 um latch NMOS, a 2.5 um tail, and o1 and o2 held at
+       vddp for one inverter pair after se, so that the input pair's difference builds
+       before the latch can act. The kickback after the decision is still 0.3 to 0.4 V
+       on a floating bitline and stands open in signoff/pending.
      - sa_offset_sigma row (50 samples, every corner), kick_mv of the sense_offset bench,
        bl_margin goal.
    * - 21
      - vddp drooped 6.8% at ff against the project's 5% row.
      - moderate
-     - DROOP_FIX
+     - The smaller swing moved little of the charge in the sense window, because a read
+       discharges the bitlines into vss, and the resized amplifier draws more. The droop
+       is mostly the drop across the periphery header while se fires, so its main
+       fingers grew from 400 um to 1400 um at the minimum hv length (doc/design_failures.rst).
      - vddp_droop row, every corner.
    * - 22
      - The cell ratio of 2.75 left 48 mV of read SNM margin, paid in area and retention
@@ -182,7 +189,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - The ss stop was traced to se firing onto a nearly full-swing bitline pair, which the
        smaller swing removed. The macro runs at the default tolerance with a 1 ns step
        limit (read access within 24 ps and droop within 0.25 points of reltol 1e-4 at tt),
-       and the offset search was made cheaper (OFFSET_SPEED).
+       and the offset search was made cheaper (it replays the real driver's recorded se edge; about 7 s a sample against the planned 5 s, which stands open).
      - CPU time of each bench a run in doc/runs.rst; CI time in the closing note.
    * - 24
      - scripts/macro_check.py skipped a dout bit whose expected edge it did not find, so

@@ -80,7 +80,7 @@ runs shared it.
      - 13 to 16 s
    * - sense_offset
      - 250
-     - OFFSET_CPU
+     - about 7 s (ss, mismatch); 12.8 s for a nominal run
    * - read_snm, hold_snm
      - 120, 600
      - about 1 s
@@ -90,6 +90,158 @@ runs shared it.
    * - decoder
      - 5
      - 133 s
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges
+with ``make crossings`` (scripts/crossings.sh), nominal devices, bit 0 from the drawn
+column's extraction. The design holds no kit resistor or capacitor (its capacitors are MOS
+devices), so the crossing of passives against transistors has nothing to cross. hold_snm
+and retention were run at vret = 0.67 V and 0.73 V. vdd does not reach the cell in
+hold_snm, so only its temperature crossings are listed.
+
+.. list-table:: Crossings, nominal devices
+   :header-rows: 1
+
+   * - crossing
+     - read SNM (mV)
+     - bit-0 differential at se (mV)
+     - q after se (ns)
+     - decoder errors
+     - hold SNM at 0.67 / 0.73 V (mV)
+     - retention leakage at 0.67 / 0.73 V (nA a bit)
+   * - ff, 1.08 V, 85 C
+     - 135
+     - 423
+     - 0.28
+     - 0
+     -
+     - 0.66 / 0.70
+   * - fs, 1.08 V, 85 C
+     - 137 (0.44 before the fix below)
+     - 303
+     - 0.36
+     - 0
+     -
+     - 0.22 / 0.23
+   * - ss, 1.08 V, 85 C
+     - 200
+     - 133
+     - 0.44
+     - 0
+     - 238 / 264
+     - 0.008 / 0.008
+   * - ss, 1.32 V, 0 C
+     - 260
+     - 371
+     - 0.27
+     - 0
+     -
+     - 0.0001 / 0.0002
+   * - sf, 1.08 V, 85 C
+     - 197
+     - 257
+     - 0.35
+     - 0
+     - 266 / 290
+     - 0.034 / 0.035
+   * - sf, 1.32 V, 0 C
+     - 253
+     - 417
+     - 0.22
+     - 0
+     -
+     - 0.0004 / 0.0005
+   * - ff, 1.32 V, 0 C
+     - 186
+     - 534
+     - 0.19
+     - 0
+     - 232 / 259
+     - 0.014 / 0.015
+   * - fs, 1.32 V, 0 C
+     - 195
+     - 495
+     - 0.23
+     - 0
+     - 187 / 215
+     - 0.005 / 0.005
+
+The read SNM of 0.44 mV at fs, 1.08 V, 85 C came from the SNM script, not the cell: the
+curves touch near the metastable point there, and the script measured a sliver
+(doc/design_failures.rst). After the fix, 30 samples at fs and ff, 1.08 V, 85 C give
+101 mV (mean - 3 sigma), and the nominal fs cell 137 mV.
+
+Two crossings were then run with mismatch. At ss, 1.08 V, 85 C the bitline bench gives a
+differential of 146 mV mean and 54 mV sigma over 30 samples (77 mV lowest), so mean -
+4.5 sigma is negative and the margin of six offset sigma is not shown there. The delay
+pair tracks the cell too loosely when it is slow and hot. This case stands open in
+signoff/pending (crossing_ss_hot_margin); the five sign-off corners hold.
+
+The macro bench ran at both far crossings with every read correct and every cell held:
+
+.. list-table:: Macro bench at the crossings, extracted column as bit 0
+   :header-rows: 1
+
+   * - crossing
+     - errors
+     - read access (ns)
+     - wake-up (ns)
+     - active power (mW)
+     - read cycle (pJ)
+     - vddp droop (%)
+     - bit-0 differential (mV)
+   * - ff, 1.08 V, 85 C
+     - 0
+     - 2.03
+     - 41.1
+     - 0.163
+     - 3.98
+     - 4.23
+     - 430
+   * - ss, 1.32 V, 0 C
+     - 0
+     - 1.79
+     - 40.8
+     - 0.222
+     - 5.45
+     - 3.98
+     - 360
+
+Bitline bench with 300 samples
+------------------------------
+
+``signoff sim signoff/fusret.toml bitline --corner ss,sf --samples 300`` (0 C, extracted
+column as bit 0, 600 runs, 190 CPU minutes) was compared with what a 30-sample row would
+predict for the weakest cell. With 300 samples the weakest lies near 2.9 sigma below the
+mean.
+
+.. list-table:: Differential at se over 300 samples
+   :header-rows: 1
+
+   * - corner
+     - mean (mV)
+     - sigma (mV)
+     - lowest (mV)
+     - mean - 2.9 sigma (mV)
+     - mean - 4.5 sigma (mV)
+   * - ss, 0 C
+     - 191.8
+     - 25.9
+     - 128.6
+     - 116
+     - 75
+   * - sf, 0 C
+     - 238.9
+     - 24.4
+     - 174.8
+     - 168
+     - 129
+
+The lowest samples sit 7 to 13 mV above the Gaussian prediction, so the tail is no worse
+than normal at either corner, and the goal's mean - 4.5 sigma is a fair bound. The
+300-sample sigma is the figure to compare with the 30-sample rows of CI.
 
 First-cut macro bench at every corner
 -------------------------------------

@@ -2,6 +2,8 @@
 """Latch-up and wide-metal spacing check"""
 
 import argparse
+from pathlib import Path
+import re
 import math
 import os
 import sys
@@ -183,13 +185,27 @@ def measured_shapes(layout, cell):
     return count
 
 
+def check_netlist(path, cell):
+    """Refuse a netlist that does not define the cell, so the figures belong to its layout."""
+    progress(f"reading {path}")
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RuleCheckError(f"{path}: {error.strerror}") from error
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
+        raise RuleCheckError(f"{path}: no .subckt {cell}, so it is not this cell's netlist")
+
+
 def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a flattened GDS cell")
     parser.add_argument("gds")
     parser.add_argument("cell")
+    parser.add_argument("--netlist", help="extracted netlist that must define the same cell")
     arguments = parser.parse_args()
 
     try:
+        if arguments.netlist:
+            check_netlist(arguments.netlist, arguments.cell)
         progress(f"reading {arguments.gds}")
         layout, cell = load_cell(arguments.gds, arguments.cell)
         if measured_shapes(layout, cell) == 0:

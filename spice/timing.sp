@@ -45,11 +45,11 @@ Xwr1 wr wr_b vddp vss timing_inv
 Xd1 start tap1 vddp vss timing_pair
 
 * bitline development, one shorter pair
-* Placed for the bitline margin at sf, 0 C, where the cell is slowest
-* against the chain: about 0.17 ns from word line to se gives 205 mV there
-* and 560 mV at ff. L = 0.35 um gave 134 mV at sf, and the differential
-* falls steeply below it because the word line is still rising.
-Xd3 tap1 tap2 vddp vss timing_pair l=0.4u
+* Placed for the bitline margin on the extracted column. L = 0.40 um left
+* 200 mV mean at ss against 34 mV sigma at fs, a margin of 5.5 offset sigma;
+* 0.45 um gives 272 mV and 36 mV (30 samples each). The differential falls
+* steeply for shorter pairs because the word line is still rising.
+Xd3 tap1 tap2 vddp vss timing_pair l=0.45u
 
 * sense and latch, three pairs
 * Sets the end of the word-line pulse: four pairs in all, which a write

@@ -388,3 +388,31 @@ def test_missing_argument():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+
+# Tie the figures to the cell's extracted netlist
+@pytest.mark.parametrize("text, accepted", [
+    (".subckt column a b\n.ends column\n", True),
+    (".subckt other a b\n.ends other\n", False),
+    ("", False),
+])
+def test_netlist_must_define_the_cell(tmp_path, text, accepted):
+    gds = tmp_path / "lines.gds"
+    write_gds(gds, [(METAL1, (0, 0, 0.2, 5)), (METAL1, (1.0, 0, 1.2, 5))])
+    netlist = tmp_path / "column.spice"
+    netlist.write_text(text)
+    result = subprocess.run([sys.executable, SCRIPT, str(gds), "column", "--netlist", str(netlist)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert (result.returncode == 0) == accepted
+    assert ("wide_metal_violations =" in result.stdout) == accepted
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    gds = tmp_path / "lines.gds"
+    write_gds(gds, [(METAL1, (0, 0, 0.2, 5))])
+    result = subprocess.run([sys.executable, SCRIPT, str(gds), "column", "--netlist",
+                             str(tmp_path / "none.spice")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
