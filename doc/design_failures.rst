@@ -118,9 +118,18 @@ latch takes over, so the latch devices' own mismatch reaches the input almost un
 With each device group given mismatch alone on a bad sample, the latch PMOS gave 60 mV,
 the latch NMOS 31 mV and the input pair 4 to 11 mV. Larger latch devices brought the
 sigma to 12 to 17 mV at tt but slowed q to 0.75 ns and brought back the ff fault below.
-The amplifier now shows about 27 to 35 mV sigma against the 10 mV budget (sense_offset
-bench, 2 to 5 samples a corner). A preamplifier or a double-tail stage, or a lower input
-common mode, is the next step. This is open; see sa_offset_sigma in the results.
+The first cut showed 17.6 to 23.8 mV sigma against the 10 mV budget (50 samples a
+corner).
+
+The fix was to let the input pair build its difference before the latch can act. o1 and
+o2 are now held at vddp for one inverter pair after se (node se_late), so the latch NMOS
+can no longer pull the opposite o node down first, and the input pair grew to 12 um by
+0.13 um in 8 fingers with a 2.5 um tail for a low overdrive. The latch NMOS are 3 um by
+0.25 um. A longer hold let the tail pull the pair into triode and raised the offset again.
+The sigma is now 5.3 to 7.7 mV over the corners (50 samples each, sense_offset bench) and
+q is valid 0.44 ns after se at ss. The larger input pair dumps more charge onto a floating
+bitline after the decision (300 to 420 mV), and isolation switches on the inputs halved
+that but lost more of the differential, so the kickback stands open.
 
 Offset that followed the stored bit
 -----------------------------------
@@ -219,6 +228,10 @@ the word line was added to the pair's output, which later moved se about 60 ps):
    * - 0.40
      - 205
      - 558
+
+With the resized amplifier on the extracted column, L = 0.40 um gave 200 mV mean at ss
+and 34 mV sigma at fs (30 samples), a bitline margin of 5.5 offset sigma in the whole
+sign-off run, below its 6. The pair is now 0.45 um, which gives 272 mV and 36 mV.
 
 The extracted bitline carries 14 fF of wiring against the 20.5 fF that the load copy's
 estimates present to a read with blb floating, so the drawn column's differential is

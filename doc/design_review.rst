@@ -149,8 +149,8 @@ that coverage is still open. Open items are also listed in signoff/pending.
        vddp droop and access time paid for margin that nothing used.
      - serious
      - The read word line ends when se rises (spice/timing.sp). se follows the word line
-       by one delay pair of 0.40 um channel, placed for the bitline margin at the worst
-       corner.
+       by one delay pair of 0.45 um channel, placed for the bitline margin on the
+       extracted column (differential at se at tt about 500 mV against 799 mV before).
      - bitline and macro benches: differential at se, read energy and access time at every
        corner in doc/runs.rst; bl_margin goal.
    * - 20
