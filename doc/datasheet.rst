@@ -108,48 +108,40 @@ Characteristics
 ---------------
 
 The figures below come from the whole sign-off run ``signoff run signoff/fusret.toml`` of
-2026-12-24, started at 06:40 UTC, on the schematic with estimated wire loads. No block is
-drawn yet, so no figure comes from an extracted layout, and read access is yet to be
-confirmed on the extracted column. The README's results table lists every row from the
-last run.
+2026-12-24 that ended at 19:28 UTC, on a fresh clone. The macro benches simulate bit 0 from
+the drawn column's extraction and every other block as a schematic with estimated wire
+loads. The SNM figures come from the bitcell schematic. The README's results tables list
+every row from that run.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt, 1.20 V, 25 C
      - worst corner
      - limit
    * - read access, clock edge to dout (ns)
-     - 1.90
      - 2.96 (ss, 1.08 V, 85 C)
      - 5
    * - wake-up, ret falling to the first correct read (ns)
-     - 40.9
      - 41.8 (ss, 1.08 V, 0 C)
      - 50
-   * - active power, 50 MHz, alternating read and write (mW)
-     - 0.159
-     - 0.211 (ff, 1.32 V, 85 C)
-     - 0.3 at tt
+   * - active power at tt, 50 MHz, alternating read and write (mW)
+     - 0.188
+     - 0.3
    * - retention leakage a bit at vret = 0.73 V (nA)
-     -
-     - 0.83 (ff, 85 C)
+     - 0.68 (ff, 85 C)
      - 2
    * - read SNM at 1.32 V, mean - 3 sigma (mV)
-     -
-     - 128 (ff, 85 C)
+     - 107 (ff, 85 C)
      - 80
    * - hold SNM at 0.67 V, mean - 3 sigma (mV)
-     -
-     - 156 (fs, 0 C)
+     - 159 (fs, 0 C)
      - 60
    * - vddp droop in the sense window (%)
-     - 6.5
-     - 6.8 (ff, 85 C)
-     - 5 (not met)
+     - 4.3 (ff, 85 C)
+     - 5
 
 The bitline margin, (mean - 4.5 sigma of the differential at se) over the sense
-amplifier's offset sigma, is 9.8 against a minimum of 6: the differential's worst mean is
-463 mV (ss) and its worst sigma 51 mV (sf), and the offset sigma is 23.8 mV (ff, 50
-samples).
+amplifier's offset sigma, is 14.4 against a minimum of 6: the differential's worst mean is
+272 mV (ss) and its worst sigma 36 mV (fs), and the offset sigma is 7.7 mV (ff, 50
+samples). At the crossing ss, 1.08 V, 85 C the margin is not shown; see signoff/pending.
