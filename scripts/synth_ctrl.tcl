@@ -27,7 +27,10 @@ setundef -zero
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 
-# Report and write the netlist
+# Report and write the netlists
 check -assert
 stat -liberty $liberty
 write_verilog -noattr -noexpr $output
+if {[info exists ::env(CTRL_JSON)]} {
+    write_json $::env(CTRL_JSON)
+}

@@ -1,25 +1,14 @@
 #!/usr/bin/env python3
-"""Gate-level Verilog to SPICE subcircuit for sg13g2 standard cells."""
+"""Yosys JSON netlist to SPICE subcircuit for sg13g2 standard cells."""
 
 import argparse
-import os
+import json
 import re
 import sys
+import textwrap
 from pathlib import Path
 
-KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
-SUPPLY_NODES = ("vdd", "vss")
-
-TOKEN = re.compile(
-    r"""\s*(?:
-        (?P<escaped>\\\S+)
-      | (?P<number>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+)
-      | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-      | (?P<punct>[()\[\]{};,.:=#])
-    )""",
-    re.VERBOSE,
-)
 
 
 class NetlistError(Exception):
@@ -32,314 +21,133 @@ def read_kit(path):
         text = Path(path).read_text()
     except OSError as error:
         raise NetlistError(f"cannot read kit library {path}: {error.strerror}")
-    text = re.sub(r"\n\+", " ", text)
     cells = {}
-    for line in text.splitlines():
+    for line in re.sub(r"\n\+", " ", text).splitlines():
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            pins = [field for field in fields[2:] if "=" not in field]
-            cells[fields[1]] = pins
+            cells[fields[1]] = [field for field in fields[2:] if "=" not in field]
     if not cells:
         raise NetlistError(f"no .subckt definitions in kit library {path}")
     return cells
 
 
-def strip_comments(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    return re.sub(r"//[^\n]*", " ", text)
-
-
-def tokenize(text):
-    tokens = []
-    position = 0
-    text = text.rstrip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            snippet = text[position:position + 30].strip()
-            raise NetlistError(f"unexpected text near '{snippet}'")
-        kind = match.lastgroup
-        value = match.group(kind)
-        if kind == "escaped":
-            value = value[1:]
-            kind = "name"
-        tokens.append((kind, value))
-        position = match.end()
-    return tokens
-
-
-class Parser:
-    def __init__(self, tokens):
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self):
-        if self.index < len(self.tokens):
-            return self.tokens[self.index][1]
-        return None
-
-    def take(self, expected=None):
-        if self.index >= len(self.tokens):
-            raise NetlistError("unexpected end of file" + (f", expected '{expected}'" if expected else ""))
-        kind, value = self.tokens[self.index]
-        if expected is not None and value != expected:
-            raise NetlistError(f"expected '{expected}', found '{value}'")
-        self.index += 1
-        return kind, value
-
-    def take_name(self):
-        kind, value = self.take()
-        if kind != "name":
-            raise NetlistError(f"expected a name, found '{value}'")
-        return value
-
-    def take_int(self):
-        kind, value = self.take()
-        if kind != "number" or "'" in value:
-            raise NetlistError(f"expected a bit index, found '{value}'")
-        return int(value)
-
-    def take_range(self):
-        self.take("[")
-        high = self.take_int()
-        self.take(":")
-        low = self.take_int()
-        self.take("]")
-        return high, low
-
-
-def parse_module(text, top):
-    """Return the port list, declared nets and cell instances of one module."""
-    parser = Parser(tokenize(strip_comments(text)))
-    while parser.peek() is not None:
-        parser.take("module")
-        name = parser.take_name()
-        if top is None or name == top:
-            return name, parse_body(parser)
-        while parser.peek() not in (None, "endmodule"):
-            parser.take()
-        parser.take("endmodule")
-    raise NetlistError(f"module {top} not found" if top else "no module found")
-
-
-def parse_body(parser):
-    ports = []
-    if parser.peek() == "(":
-        parser.take("(")
-        while parser.peek() != ")":
-            ports.append(parser.take_name())
-            if parser.peek() == ",":
-                parser.take(",")
-        parser.take(")")
-    parser.take(";")
-
-    directions = {}
-    ranges = {}
-    nets = set()
-    instances = []
-    while True:
-        keyword = parser.peek()
-        if keyword is None:
-            raise NetlistError("missing endmodule")
-        if keyword == "endmodule":
-            parser.take()
-            break
-        if keyword in ("input", "output", "inout", "wire"):
-            parser.take()
-            bits = parser.take_range() if parser.peek() == "[" else None
-            while True:
-                net = parser.take_name()
-                nets.add(net)
-                if keyword != "wire":
-                    directions[net] = keyword
-                if bits is not None:
-                    ranges[net] = bits
-                if parser.peek() != ",":
-                    break
-                parser.take(",")
-            parser.take(";")
-        elif keyword == "assign":
-            raise NetlistError("assign statement found; map it to a buffer cell before conversion")
-        else:
-            instances.append(parse_instance(parser))
-
-    for port in ports:
-        if port not in directions:
-            raise NetlistError(f"port {port} has no direction")
-    return {"ports": ports, "directions": directions, "ranges": ranges, "nets": nets, "instances": instances}
-
-
-def parse_instance(parser):
-    cell = parser.take_name()
-    if parser.peek() == "#":
-        raise NetlistError(f"parameters on cell {cell} are not supported")
-    name = parser.take_name()
-    parser.take("(")
-    connections = {}
-    while parser.peek() != ")":
-        parser.take(".")
-        pin = parser.take_name()
-        parser.take("(")
-        net = None
-        if parser.peek() != ")":
-            net = parse_net(parser, f"{name}.{pin}")
-        parser.take(")")
-        if pin in connections:
-            raise NetlistError(f"pin {pin} of {name} connected twice")
-        connections[pin] = net
-        if parser.peek() == ",":
-            parser.take(",")
-    parser.take(")")
-    parser.take(";")
-    return {"cell": cell, "name": name, "connections": connections}
-
-
-def parse_net(parser, where):
-    kind, value = parser.take()
-    if kind == "number":
-        raise NetlistError(f"constant {value} on {where}; map constants to tie cells first")
-    if kind != "name":
-        raise NetlistError(f"unsupported connection '{value}' on {where}")
-    if parser.peek() == "[":
-        parser.take("[")
-        bit = parser.take_int()
-        if parser.peek() == ":":
-            raise NetlistError(f"part select on {where} is not supported")
-        parser.take("]")
-        return (value, bit)
-    return (value, None)
-
-
-def canonical(net, bit=None):
-    """Treat an escaped scalar NAME[i] as bit i of bus NAME."""
-    match = re.fullmatch(r"(.*)\[(\d+)\]", net)
-    if bit is None and match:
-        return match.group(1), int(match.group(2))
-    return net, bit
-
-
-def node_name(net, bit=None):
-    """Spell a net as a SPICE node, bus bit i of NAME becoming NAMEi."""
-    net, bit = canonical(net, bit)
-    base = re.sub(r"[^A-Za-z0-9_]", "_", net)
-    return base if bit is None else f"{base}{bit}"
-
-
-def expand(net, ranges):
-    if net in ranges:
-        high, low = ranges[net]
-        return [(net, bit) for bit in range(min(high, low), max(high, low) + 1)]
-    return [(net, None)]
-
-
-def convert(verilog_path, kit_path, top=None, script_name="scripts/verilog_to_spice.py"):
+def read_module(path, top):
     try:
-        text = Path(verilog_path).read_text()
+        design = json.loads(Path(path).read_text())
     except OSError as error:
-        raise NetlistError(f"cannot read netlist {verilog_path}: {error.strerror}")
+        raise NetlistError(f"cannot read netlist {path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"netlist is not valid JSON ({error})")
+    if top not in design["modules"]:
+        raise NetlistError(f"module {top} not found")
+    return design["modules"][top]
+
+
+def spice_node(name, index=None):
+    """Spell a net as a SPICE node, bit i of NAME (or a scalar NAME[i]) becoming NAMEi."""
+    match = re.fullmatch(r"(.*)\[(\d+)\]", name)
+    if index is None and match:
+        name, index = match[1], int(match[2])
+    base = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    return base if index is None else f"{base}{index}"
+
+
+def private_labels(top, netnames, cells):
+    # Number private wires, then private cells, each in name order and above the
+    # highest public _N_ name. This is the rule of write_verilog, so node and instance
+    # names stay those of the Verilog netlist written in the same run.
+    wires = sorted(name for name, net in netnames.items() if net.get("hide_name"))
+    instances = sorted(name for name, cell in cells.items() if cell.get("hide_name"))
+    public = [name for name, item in [*netnames.items(), *cells.items()] if not item.get("hide_name")]
+    offset = max((int(match[1]) + 1 for name in [top, *public] if (match := re.fullmatch(r"_(\d+)_?", name))), default=0)
+    count = len(wires) + len(instances)
+    digits = len(str(max(offset + count - 1, 0)))
+    labels = [f"_{offset + number:0{digits}d}_" for number in range(count)]
+    return dict(zip(wires, labels)), dict(zip(instances, labels[len(wires):]))
+
+
+def convert(json_path, kit_path, top="fusret_ctrl", script_name="scripts/verilog_to_spice.py"):
     kit = read_kit(kit_path)
-    module, body = parse_module(text, top)
-    ranges = body["ranges"]
-    declared = body["nets"]
+    module = read_module(json_path, top)
+    ports, cells, netnames = module["ports"], module["cells"], module["netnames"]
+    if not cells:
+        raise NetlistError(f"module {top} has no cell instances")
+    wire_labels, cell_labels = private_labels(top, netnames, cells)
 
-    # Name a node for every declared bit
-    spellings = {}
+    # Name each bit after a port, else a public wire, else a private one
+    names = {}
+    for name, net in sorted(netnames.items(), key=lambda item: (item[0] not in ports, bool(item[1].get("hide_name")), item[0])):
+        bits = net["bits"]
+        for position, bit in enumerate(bits):
+            index = net.get("offset", 0) + (len(bits) - 1 - position if net.get("upto") else position)
+            names.setdefault(bit, (wire_labels.get(name, name), index if len(bits) > 1 else None))
 
-    def spell(net, bit):
-        node = node_name(net, bit)
-        key = canonical(net, bit)
-        if node.lower() in SUPPLY_NODES:
-            raise NetlistError(f"net {net} collides with supply node {node}")
-        owner = spellings.setdefault(node.lower(), key)
-        if owner != key:
-            raise NetlistError(f"nets {owner} and {key} both map to node {node}")
-        return node
+    # Spell nodes as they are used
+    owners = {supply: pin for pin, supply in SUPPLY_PINS.items()}
 
-    port_nodes = []
-    for port in body["ports"]:
-        for net, bit in expand(port, ranges):
-            port_nodes.append(spell(net, bit))
+    def node(bit, where):
+        if isinstance(bit, str):
+            raise NetlistError(f"constant {bit} on {where}; map constants to tie cells first")
+        if bit not in names:
+            raise NetlistError(f"net bit {bit} on {where} has no name in netnames")
+        spelled = spice_node(*names[bit])
+        if owners.setdefault(spelled.lower(), bit) != bit:
+            raise NetlistError(f"net on {where} maps to node {spelled}, which is taken by another net or supply")
+        return spelled
 
-    # Write one line a cell
+    port_nodes = [node(bit, f"port {name}") for name, port in ports.items() for bit in port["bits"]]
+    if len(set(port_nodes)) != len(port_nodes):
+        raise NetlistError("two port bits share one net; buffer the output first")
+
+    # Write one line a cell, pins in kit order
     lines = []
-    instance_names = set()
-    if not body["instances"]:
-        raise NetlistError(f"module {module} has no cell instances")
-    for instance in body["instances"]:
-        cell, name, connections = instance["cell"], instance["name"], instance["connections"]
-        if cell not in kit:
-            raise NetlistError(f"unknown cell {cell} (instance {name}) not in kit library")
-        pins = kit[cell]
+    instances = set()
+    for name, cell in sorted(cells.items(), key=lambda item: (not item[1].get("hide_name"), item[0])):
+        cell_type = cell.get("type")
+        if cell_type not in kit:
+            raise NetlistError(f"unknown cell {cell_type} (instance {name}) not in kit library")
+        pins = kit[cell_type]
+        connections = cell["connections"]
         for pin in connections:
             if pin not in pins or pin in SUPPLY_PINS:
-                raise NetlistError(f"pin {pin} of instance {name} does not match any pin of {cell} ({' '.join(pins)})")
+                raise NetlistError(f"pin {pin} of instance {name} does not match any pin of {cell_type} ({' '.join(pins)})")
         nodes = []
-        instance_node = "X" + re.sub(r"[^A-Za-z0-9_]", "_", name)
-        if instance_node.lower() in instance_names:
-            raise NetlistError(f"instance name {instance_node} is not unique")
-        instance_names.add(instance_node.lower())
         for pin in pins:
+            bits = connections.get(pin)
             if pin in SUPPLY_PINS:
                 nodes.append(SUPPLY_PINS[pin])
-                continue
-            if pin not in connections:
-                raise NetlistError(f"pin {pin} of {cell} is not connected on instance {name}")
-            net = connections[pin]
-            if net is None:
-                nodes.append(f"nc_{instance_node[1:]}_{pin}")
-                continue
-            base, bit = net
-            if base not in declared:
-                raise NetlistError(f"net {base} on {name}.{pin} is not declared")
-            if bit is not None and base not in ranges:
-                raise NetlistError(f"bit select on scalar net {base} at {name}.{pin}")
-            if bit is not None:
-                high, low = ranges[base]
-                if not min(high, low) <= bit <= max(high, low):
-                    raise NetlistError(f"bit {bit} out of range for {base} at {name}.{pin}")
-            nodes.append(spell(base, bit))
-        lines.append(f"{instance_node} {' '.join(nodes)} {cell}")
+            elif not isinstance(bits, list) or len(bits) != 1:
+                raise NetlistError(f"pin {pin} of {cell_type} is not connected to one net on instance {name}")
+            else:
+                nodes.append(node(bits[0], f"{name}.{pin}"))
+        instance = "X" + re.sub(r"[^A-Za-z0-9_]", "_", cell_labels.get(name, name))
+        if instance.lower() in instances:
+            raise NetlistError(f"instance name {instance} is not unique")
+        instances.add(instance.lower())
+        lines.append(f"{instance} {' '.join(nodes)} {cell_type}")
 
-    header = [
-        f"* {module}: generated by {script_name} from {verilog_path}",
-        "* Generated file, rebuilt by make; do not edit.",
-        "",
-    ]
-    subckt = wrap(f".subckt {module} " + " ".join(port_nodes + list(SUPPLY_NODES)))
-    return "\n".join(header + subckt + lines + [f".ends {module}", ""]), len(lines)
-
-
-def wrap(line, width=100):
-    words = line.split()
-    out = [words[0]]
-    for word in words[1:]:
-        if len(out[-1]) + 1 + len(word) > width:
-            out.append("+ " + word)
-        else:
-            out[-1] += " " + word
-    return out
+    header = [f"* {top}: generated by {script_name} from {json_path}", "* Generated file, rebuilt by make; do not edit.", ""]
+    subckt = textwrap.wrap(f".subckt {top} " + " ".join(port_nodes + list(SUPPLY_PINS.values())), 100,
+                           subsequent_indent="+ ", break_long_words=False, break_on_hyphens=False)
+    return "\n".join(header + subckt + lines + [f".ends {top}", ""]), len(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", help="gate-level Verilog from Yosys (write_verilog -noattr)")
+    parser.add_argument("netlist", help="gate-level netlist from Yosys write_json")
+    parser.add_argument("--kit", required=True, help="kit standard-cell SPICE library")
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
-    parser.add_argument("--kit", help="kit standard-cell SPICE library (default: under $PDK_ROOT)")
-    parser.add_argument("--top", help="module to convert (default: the first one)")
+    parser.add_argument("--top", default="fusret_ctrl", help="module to convert")
     args = parser.parse_args(argv)
 
-    kit = args.kit
-    if kit is None:
-        if not os.environ.get("PDK_ROOT"):
-            print("error: PDK_ROOT is not set and --kit is not given", file=sys.stderr)
-            return 1
-        kit = os.path.join(os.environ["PDK_ROOT"], KIT_SPICE)
-
-    print(f"verilog_to_spice: reading {args.netlist} with cells from {kit}")
+    print(f"verilog_to_spice: reading {args.netlist} with cells from {args.kit}")
     try:
-        spice, count = convert(args.netlist, kit, args.top)
+        spice, count = convert(args.netlist, args.kit, args.top)
     except NetlistError as error:
         print(f"error: {args.netlist}: {error}", file=sys.stderr)
+        return 1
+    except (AttributeError, KeyError, TypeError) as error:
+        print(f"error: {args.netlist}: not a Yosys netlist ({type(error).__name__}: {error})", file=sys.stderr)
         return 1
 
     Path(args.output).write_text(spice)
