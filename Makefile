@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fusret.toml
 COLUMN_CONFIG := signoff/column.toml
 
-.PHONY: all setup netlists benches tables plots crossings test unit signoff macro clean
+.PHONY: all setup netlists benches tables plots crossings test unit signoff macro logic flow clean
 
 all: ctrl netlists benches layout
 
@@ -21,9 +21,9 @@ netlists: spice/column_load.sp spice/fusret.sp
 spice/column_load.sp spice/fusret.sp: spice/column.sp scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py
 
-benches: benches/macro.sp benches/bitline.sp benches/retention.sp
+benches: benches/macro.sp benches/column_read.sp benches/model_read.sp benches/bitline.sp benches/retention.sp
 
-benches/macro.sp: scripts/gen_macro_bench.py scripts/macro_sequence.py
+benches/macro.sp benches/column_read.sp benches/model_read.sp &: scripts/gen_macro_bench.py scripts/macro_sequence.py
 	$(PYTHON) scripts/gen_macro_bench.py
 
 benches/bitline.sp benches/retention.sp: scripts/gen_benches.py
@@ -70,6 +70,15 @@ macro: setup all
 	if [ -z "$$log" ]; then echo "macro: the bench did not run (signoff sim exit $$status)" >&2; exit 1; fi; \
 	echo "macro: report of $$log"; cat "$$log"; \
 	echo "macro: signoff sim exited $$status; make test judges the rows"
+
+# Logic bench and reset test of the sequencer around the model
+# The script prints the figures, and signoff judges them.
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+# Sequencer through the stock OpenROAD flow, slow and fast corners
+flow:
+	$(PYTHON) scripts/flow_ctrl.py
 
 clean:
 	rm -rf build

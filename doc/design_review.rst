@@ -48,7 +48,9 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - moderate
      - iso resets the SR latch in sense_amp and gates dout in fusret_ctrl.
      - macro bench counts any dout bit at 1 before the first read after each wake as an
-       error. The Icarus reset test of the model is not built yet (pending key logic_bench).
+       error. In Icarus, benches/logic_tb.sv checks that dout stays 0 from each entry to
+       the first read after the wake, and benches/logic_reset_tb.sv counts unknown
+       outputs after reset (rows logic_bench and logic_reset).
    * - 5
      - vret applied before vdd lifts the always-on rail through both headers.
      - moderate

@@ -13,6 +13,10 @@ PRINT_STEP_PS = 200
 MAX_STEP_PS = 1000
 seq = macro_sequence.MACRO
 
+# word lines of the words read, and the header gates, for the datasheet's plots
+PLOTTED = ["v(xdut.wl0)", "v(xdut.wl5)", "v(xdut.wl10)", "v(xdut.wl15)",
+           "v(xdut.ha_n)", "v(xdut.hr_n)", "v(xdut.hp_n)", "v(xdut.hp2_n)"]
+
 
 def pwl(points, scale="vdd"):
     """PWL text from (time_ns, level) pairs, level 0 or 1 of the bench supply."""
@@ -116,7 +120,7 @@ def deck(title):
         states = [(words[word] >> bit) & 1 for word in range(seq.WORDS)]
         lines += cell_ic(bit, states, "vret", prefix="xdut.")
     saved = ["v(vdd)", "v(vret_source)", "v(clk)", "v(ret)", "v(ready)", "v(xdut.vddp)", "v(xdut.vdda)", "i(vdd)", "i(vret)",
-             "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)"]
+             "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)", *PLOTTED]
     saved += [f"v(dout{b})" for b in range(seq.BITS)]
     cell_nodes = [f"v({cell_node('xdut.', bit, word, 'q')})" for bit in range(seq.BITS) for word in range(seq.WORDS)]
     lines += [
@@ -146,7 +150,7 @@ def deck(title):
                 lines.append(f"meas tran {name} find v({cell_node('xdut.', bit, word, 'q')}) at={t:.3f}n > /dev/null")
                 lines.append(f"echo \"cell {edge} {bit} {word} $&{name}\" >> cells.txt")
     columns = ["v(clk)", "v(ret)", "v(ready)", "v(xdut.vddp)", "v(xdut.vdda)", "i(vdd)", "i(vret)",
-               "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)"]
+               "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)", *PLOTTED]
     columns += [f"v(dout{b})" for b in range(seq.BITS)]
     lines += [
         "",
@@ -168,7 +172,8 @@ def deck(title):
 
 def main():
     global seq
-    benches = [("macro", "fusret macro bench"), ("column_read", "fusret column read bench")]
+    benches = [("macro", "fusret macro bench"), ("column_read", "fusret column read bench"),
+               ("model_read", "fusret transistor read for the model")]
     for name, title in benches:
         seq = macro_sequence.SEQUENCES[name]
         path = ROOT / "benches" / f"{name}.sp"

@@ -64,6 +64,14 @@ COLUMN_READ_COMMANDS = [
     {"ret": 0, "op": "read", "addr": 0x5},            # E9
 ]
 
+# One wake and two complementary reads, for the model's comparison with the
+# transistors: the second read moves every dout bit.
+MODEL_READ_COMMANDS = [
+    {"ret": 0},                                       # E0: wake from reset
+    {"ret": 0, "op": "read", "addr": 0x0},            # E1
+    {"ret": 0, "op": "read", "addr": 0xA},            # E2
+]
+
 
 class Sequence:
     """One bench's commands, one per rising clock edge, from the retention state of reset."""
@@ -168,7 +176,9 @@ class Sequence:
 MACRO = Sequence("macro", MACRO_COMMANDS, active_edges=(3, 11), read_edge=15, timed_wake=True)
 COLUMN_READ = Sequence("column_read", COLUMN_READ_COMMANDS, active_edges=(2, 8), read_edge=8,
                        timed_wake=False)
-SEQUENCES = {sequence.name: sequence for sequence in (MACRO, COLUMN_READ)}
+MODEL_READ = Sequence("model_read", MODEL_READ_COMMANDS, active_edges=(1, 2), read_edge=1,
+                      timed_wake=False)
+SEQUENCES = {sequence.name: sequence for sequence in (MACRO, COLUMN_READ, MODEL_READ)}
 
 # The whole macro's sequence, by its old names
 COMMANDS = MACRO.COMMANDS

@@ -4,36 +4,23 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import kit_verilog  # noqa: E402
+
+CELLS = kit_verilog.CELLS
 
 
 def require(tool):
     path = shutil.which(tool)
     assert path, f"{tool} not found"
     return path
-
-
-def kit_models(directory):
-    """Kit cell models with the specify blocks removed.
-
-    Icarus rejects the kit's ifnone edge paths, so the specify blocks are
-    dropped. Their delayed_* timing-check nets then have no driver, so they
-    are renamed to the pins they delay.
-    """
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    verilog = Path(pdk_root) / CELLS / "verilog"
-    cells = (verilog / "sg13g2_stdcell.v").read_text()
-    cells = re.sub(r"\bspecify\b.*?\bendspecify\b", "", cells, flags=re.DOTALL)
-    cells = re.sub(r"\bdelayed_(\w+)", r"\1", cells)
-    stripped = directory / "sg13g2_stdcell.v"
-    stripped.write_text(cells)
-    return [stripped, verilog / "sg13g2_udp.v"]
 
 
 def synthesise(directory):
@@ -59,7 +46,7 @@ def synthesise(directory):
 def test_ctrl_tb(tmp_path, view):
     require("iverilog")
     require("vvp")
-    models = kit_models(tmp_path)
+    models = kit_verilog.prepare(tmp_path)
     design = ROOT / "rtl/fusret_ctrl.sv" if view == "rtl" else synthesise(tmp_path)
 
     # Compile and run

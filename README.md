@@ -73,7 +73,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make macro` | Installs the Python packages, builds the sequencer netlist and the generated netlists, and runs the macro bench at the typical corner. It prints every word read back against what was written, the wake-up time, the access time and the power. |
 | `make test` | Installs, builds, runs the unit tests and the whole `signoff run signoff/fusret.toml`, then prints signoff/pending. CI runs this command through `.ci/run`. |
 
-`signoff sim signoff/fusret.toml BENCH --corner CORNER --samples 0` runs one bench at one corner while you work.
+`signoff sim signoff/fusret.toml BENCH --corner CORNER --samples 0` runs one bench at one corner while you work. `make logic` runs the Icarus logic bench and reset test of fusret_ctrl around the real-number model, and prints the figures that signoff reads as logic.failures and logic.unknown_outputs.
 
 ## Contents
 
@@ -81,7 +81,7 @@ Two commands do all the set-up and work on a fresh machine:
 |---|---|
 | spice/ | one subcircuit a block: bitcell, precharge, write_driver, sense_amp, row_decoder, timing, power_switch, and the hierarchy column, column_load and fusret |
 | rtl/ | fusret_ctrl.sv, the sequencer |
-| benches/ | ngspice decks: macro, read_snm, hold_snm, sense_offset, bitline, decoder, retention |
+| benches/ | ngspice decks: macro, read_snm, hold_snm, sense_offset, bitline, decoder, retention; the Icarus testbenches logic_tb and logic_reset_tb |
 | scripts/ | sizing tables, netlist and bench generators, the sequencer's synthesis and SPICE typing, measurement scripts |
 | tests/ | unit tests of the scripts and the sequencer's Icarus testbench; test inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
