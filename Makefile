@@ -34,12 +34,19 @@ tables:
 	$(PYTHON) scripts/sizing_tables.py
 
 # Datasheet plots from fresh runs
+PLOTS_OUT := build/plots
+
 plots: setup all
 	$(PYTHON) scripts/sizing_tables.py
-	signoff sim $(SIGNOFF_CONFIG) read_snm --corner ff --at temp=85 --samples 0 --out build/plots/read_snm
-	$(PYTHON) scripts/plot_sizing.py --butterfly build/plots/read_snm/spec/read_snm/ff_temp_85.0
-	$(MAKE) layout
+	signoff sim $(SIGNOFF_CONFIG) read_snm --corner ff --at temp=85 --samples 0 --out $(PLOTS_OUT)/read_snm
+	$(PYTHON) scripts/plot_sizing.py --butterfly $(PLOTS_OUT)/read_snm/spec/read_snm/ff_temp_85.0
 	$(PYTHON) scripts/plot_layout.py build/layout/column.gds column doc/plots/column_layout.png
+	signoff sim $(SIGNOFF_CONFIG) macro --corner ss --at temp=0 --samples 0 --out $(PLOTS_OUT)/macro || ls $(PLOTS_OUT)/macro/spec/macro/ss*/waves.txt
+	signoff sim $(SIGNOFF_CONFIG) model --corner ff --out $(PLOTS_OUT)/model || test -f $(PLOTS_OUT)/model/spec/model/ff/leakage_sweep.csv
+	signoff sim $(SIGNOFF_CONFIG) retention --corner ff --at temp=25,55,85 --at vret=0.67,0.7,0.73 -j 2 --out $(PLOTS_OUT)/retention || ls $(PLOTS_OUT)/retention/spec/retention/ff_temp_85.0_vret_0.73/run.log
+	$(PYTHON) scripts/plot_datasheet.py --macro $$(ls -d $(PLOTS_OUT)/macro/spec/macro/ss* | head -n 1) \
+	  --sweep $(PLOTS_OUT)/model/spec/model/ff/leakage_sweep.csv \
+	  --retention $(PLOTS_OUT)/retention/spec/retention/ff_temp_*
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup all layout

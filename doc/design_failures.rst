@@ -257,3 +257,44 @@ each lobe at the next crossing, so one side measured the sliver between two of t
 lobe now runs from the metastable point to the end of the curves, and the same sample gives
 136 mV. The 30 samples at fs and ff, 1.08 V, 85 C give 101 mV (mean - 3 sigma) against
 80 mV. A test with a rippled curve that crosses three times covers the case.
+
+Model access short by the drawn latch
+-------------------------------------
+
+The first model characterised the se-to-q delay on 16 schematic sense amplifiers whose
+bitline loads step through a ladder, and at tt it gave 1.82 ns against 1.96 ns for the
+transistor read of the whole macro (7.0%, limit 15%). The slowest bit of the macro is bit
+0, whose sense amplifier carries the extraction's wiring, and its latch takes 0.33 ns
+against 0.24 ns on the schematic. Bit 0 of the read-path deck is now the column from the
+netlist that signoff supplies, which is the extraction, and its se-to-q delay sets the
+latch level while the ladder gives only the slope. The tt error fell to 1.7%.
+
+Header resistance measured in saturation
+----------------------------------------
+
+The header deck first drew 0.5 mA through the 20 um first finger of the periphery header
+and read 13 kOhm, because the finger saturated and vddp collapsed. The first finger is
+now measured at 50 uA, inside its linear region (0.88 kOhm at tt), and the main fingers at
+5 mA (10.8 Ohm).
+
+Planted leakage slip that upset the cell
+----------------------------------------
+
+A first circuit fault lengthened the pull-downs to 0.50 um at their width of 0.45 um. The
+cell ratio then fell so far that the model bench's cell deck found the read upsetting the
+cell at ff and stopped, and a stop is no catch. The planted slip now scales the width with
+the length (1.6 um at 0.50 um) as a designer keeping the cell ratio would, and it is caught
+as a figure: 15.0 nA a bit on the retention bench and 16.1 nA from the model, both at ff
+against 2 nA.
+
+Macro bench start that was no long sleep
+----------------------------------------
+
+The wake-up plot at ss, 0 C showed vddp at 0.28 V and vdda at 0.43 to 0.6 V before the
+first wake, where a long sleep leaves vddp at 0 V and vdda at vret. The macro, column_read
+and model_read decks started from uic, so fusret_ctrl's logic and its header drivers began
+at 0 V as well, and the headers conducted for the first 0.1 ns until the reset had
+settled. The decks now start from an operating point that holds the cells, vdda and vddp
+at their long-sleep levels by .ic and solves fusret_ctrl in reset, so the first wake starts
+from vddp at 0 V and vdda at 0.67 V. At ss, 0 C the figures did not move (read access
+2.892 ns, wake-up 41.92 ns), and the op needed gmin stepping and converged.

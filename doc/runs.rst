@@ -586,3 +586,78 @@ supply, about 290 times its retention current, for as long as vdd stays off. The
 is set by the headers with their gates at 0 V, not by the 1 kOhm resistor alone (which
 would allow 0.66 mA), and fusret_ctrl still comes up in retention under rst_n, so no
 design fault was seen. The supply order of the datasheet stands as written.
+
+Model against the transistors at every corner
+---------------------------------------------
+
+The model bench ran at every corner in the clean-clone CI run of 2026-12-24 that ended at
+21:41 UTC (``signoff run signoff/fusret.toml``, commit "Real-number model with its
+characterisation bench, ..."). Its figures are set here beside those of the transistor
+benches of the same run. The model's read access and wake-up come from its Icarus
+simulation with the parameters characterised at that corner. The macro's figures are the
+worst of all 16 bits and both reads, with bit 0 the drawn column's extraction. The
+transistor leakage at the four corners other than ff comes from ``signoff sim
+signoff/fusret.toml retention --corner tt,ss,sf,fs -j 4`` of the same day at 21:48 UTC,
+because the sign-off run times that row at ff only. The retention bench holds vret at
+0.73 V at every corner, so the model's figure is read at 0.73 V from its own leakage
+sweep.
+
+.. list-table:: Model and transistors, CI run and retention runs of 2026-12-24
+   :header-rows: 1
+
+   * - corner
+     - read access, model / macro (ns)
+     - wake-up, model / macro (ns)
+     - leakage a bit at 0.73 V, model / retention bench (nA)
+     - bit-0 differential at se, model / macro (mV)
+   * - tt, 1.2 V, 25 C
+     - 1.926 / 1.960
+     - 40.93 / 40.98
+     - 0.0077 / 0.0064
+     - 576 / 489
+   * - ss, 1.08 V, 0 C
+     - 2.836 / 2.890
+     - 41.84 / 41.92
+     - 0.00015 / 0.000085
+     - 304 / 240
+   * - sf, 1.08 V, 0 C
+     - 2.343 / 2.355
+     - 41.34 / 41.39
+     - 0.00057 / 0.00052
+     - 350 / 293
+   * - ff, 1.32 V, 85 C
+     - 1.530 / 1.552
+     - 40.53 / 40.57
+     - 0.718 / 0.682
+     - 863 / 750
+   * - fs, 1.32 V, 85 C
+     - 1.763 / 1.805
+     - 40.76 / 40.82
+     - 0.277 / 0.229
+     - 849 / 733
+
+The model's read access lies 0.5% to 2.3% below the macro's at every corner, and 1.7% at
+tt, where the row model_agreement compares it with its own transistor read (1.959 ns).
+Its wake-up follows, because the wake is two clock periods less 1 ns plus one access once
+the periphery rail has settled (8 to 11 ns after the wake edge in the model). Its
+differential is 13% to 27% above the macro's, because it takes the cell's read current at
+full bitline and full word line over the whole time from the word line's half swing to
+se, whereas the current falls as the bitline drops, and the macro's vddp droops by about
+4%. The latch delay depends on the differential only through its logarithm, with a time
+constant near 10 ps, so the error in access time stays small.
+
+The model's leakage is 5% above the transistors at ff, 21% above at fs and tt, and 80%
+above at ss, where both are four orders of magnitude below the limit. The model's leakage
+deck builds one column from its leaves with the unpowered periphery rail held at 0 V, so
+its bitlines sit near 0 V. In the array the periphery rail floats and the bitlines settle
+at 0.2 to 0.3 V, which lowers the leakage of the access devices. The model is therefore an
+upper estimate of the leakage.
+
+Corner crossing ss, 1.08 V, 85 C after the se move
+--------------------------------------------------
+
+``signoff sim signoff/fusret.toml bitline --corner ss --at temp=85 --samples 30 -j 3`` of
+2026-12-24, 21:48 UTC, with se one 0.45 um pair after the word line and bit 0 the drawn
+column's extraction, gave a differential at se of 233 mV mean, 56 mV sigma and 163 mV
+lowest. The mean less 4.5 sigma is negative, so the bitline margin is still not shown at
+this crossing, and signoff/pending keeps it open.

@@ -113,6 +113,9 @@ def deck(title):
         "+ ready vdd vret 0 fusret",
         "",
         "* decayed state of a long sleep: cells on vret, periphery at 0 V, headers in retention",
+        "* The operating point holds these nodes, so fusret_ctrl settles in reset before the run.",
+        "* A start from uic let its header drivers conduct for the first 0.1 ns, which left vddp",
+        "* at 0.28 V before the first wake.",
         ".ic v(xdut.vdda)={vret} v(xdut.vddp)=0",
         ".ic v(xdut.ha_n)={vdd} v(xdut.hp_n)={vdd} v(xdut.hp2_n)={vdd} v(xdut.hr_n)=0 v(xdut.iso)={vdd}",
     ]
@@ -136,7 +139,7 @@ def deck(title):
     for start in range(0, len(cell_nodes), 8):
         lines.append("save " + " ".join(cell_nodes[start:start + 8]))
     lines += [
-        f"tran {PRINT_STEP_PS}p {seq.stop_time():.1f}n 0 {MAX_STEP_PS}p uic",
+        f"tran {PRINT_STEP_PS}p {seq.stop_time():.1f}n 0 {MAX_STEP_PS}p",
         "",
         "* cell nodes before the first read of each wake",
         "echo \"check edge bit word volts\" > cells.txt",

@@ -28,8 +28,9 @@ INJECT_UA = 10.0               # bitline capacitance: charge drawn from bl
 INJECT_NS = 0.5
 LOAD_FIRST_MA = 0.05           # header resistance: load on vddp
 LOAD_MAIN_MA = 5.0
-LEAK_STEP_C = 10.0             # leakage slopes: temperature and rail steps
+LEAK_STEP_C = 30.0             # leakage slopes: temperature and rail steps
 LEAK_STEP_V = 0.03
+TEMP_MIDDLE_C = 42.5           # the temperature step points into the 0 to 85 C range
 VDDP_SETTLED = 0.98
 SIM_MINUTES = 20
 
@@ -266,6 +267,10 @@ def cell_deck(env):
     return "\n".join(lines)
 
 
+def leak_step(temp):
+    return LEAK_STEP_C if temp < TEMP_MIDDLE_C else -LEAK_STEP_C
+
+
 # Leakage a bit in retention
 # The column is built from its leaves here. The extraction adds capacitance
 # only, so its leakage is that of the leaves it matches by LVS.
@@ -284,8 +289,8 @@ def leakage_deck(env):
     out = "leakage.txt"
     lines += ["", ".control", "set num_threads=1", "op"]
     lines += record("i_leak", f"-i(vdda) / {WORDS} * 1e9", out)
-    lines += [f"option temp={temp + LEAK_STEP_C}", "op"]
-    lines += record("i_leak_hot", f"-i(vdda) / {WORDS} * 1e9", out)
+    lines += [f"option temp={temp + leak_step(temp)}", "op"]
+    lines += record("i_leak_step", f"-i(vdda) / {WORDS} * 1e9", out)
     lines += [f"option temp={temp}", f"alter vdda dc={vret + LEAK_STEP_V}", "op"]
     lines += record("i_leak_high", f"-i(vdda) / {WORDS} * 1e9", out)
     lines += [".endc", ".end", ""]
@@ -377,7 +382,7 @@ def characterise(env):
 
     leak = run_ngspice(folder, "leakage", leakage_deck(env))
     parameters["i_leak"] = leak["i_leak"]
-    parameters["t_leak"] = LEAK_STEP_C / math.log(leak["i_leak_hot"] / leak["i_leak"])
+    parameters["t_leak"] = leak_step(env["temp"]) / math.log(leak["i_leak_step"] / leak["i_leak"])
     parameters["v_leak"] = LEAK_STEP_V / math.log(leak["i_leak_high"] / leak["i_leak"])
 
     parameters.update(run_ngspice(folder, "headers", header_deck(env, flat, True)))

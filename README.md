@@ -64,7 +64,7 @@ The tables are written by `python3 scripts/results_table.py` from the last runs 
 
 ## Getting started
 
-fusret needs the machine's EDA image: ngspice, Yosys (with read_slang), Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
+fusret needs the machine's EDA image: ngspice, Yosys (with read_slang, which the stock flow uses), Icarus Verilog, OpenROAD and the stock OpenROAD flow scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
 
 Two commands do all the set-up and work on a fresh machine:
 
@@ -73,7 +73,14 @@ Two commands do all the set-up and work on a fresh machine:
 | `make macro` | Installs the Python packages, builds the sequencer netlist and the generated netlists, and runs the macro bench at the typical corner. It prints every word read back against what was written, the wake-up time, the access time and the power. |
 | `make test` | Installs, builds, runs the unit tests and the whole `signoff run signoff/fusret.toml`, then prints signoff/pending. CI runs this command through `.ci/run`. |
 
-`signoff sim signoff/fusret.toml BENCH --corner CORNER --samples 0` runs one bench at one corner while you work. `make logic` runs the Icarus logic bench and reset test of fusret_ctrl around the real-number model, and prints the figures that signoff reads as logic.failures and logic.unknown_outputs.
+`signoff sim signoff/fusret.toml BENCH --corner CORNER --samples 0` runs one bench at one corner while you work. Other targets:
+
+| command | what it does |
+|---|---|
+| `make logic` | Icarus logic bench and reset test of fusret_ctrl around the real-number model |
+| `make flow` | fusret_ctrl through the kit's stock OpenROAD flow at a 20 ns clock, slow and fast corners, 5% derate |
+| `make plots` | the datasheet's plots from fresh runs (macro at ss, model and retention at ff, read butterfly, column layout) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
 
 ## Contents
 
@@ -81,10 +88,12 @@ Two commands do all the set-up and work on a fresh machine:
 |---|---|
 | spice/ | one subcircuit a block: bitcell, precharge, write_driver, sense_amp, row_decoder, timing, power_switch, and the hierarchy column, column_load and fusret |
 | rtl/ | fusret_ctrl.sv, the sequencer |
-| benches/ | ngspice decks: macro, read_snm, hold_snm, sense_offset, bitline, decoder, retention; the Icarus testbenches logic_tb and logic_reset_tb |
-| scripts/ | sizing tables, netlist and bench generators, the sequencer's synthesis and SPICE typing, measurement scripts |
-| tests/ | unit tests of the scripts and the sequencer's Icarus testbench; test inputs in tests/cases/ |
+| model/ | fusret_model.sv, the real-number model of the array, periphery and rails behind fusret_ctrl |
+| layout/ | column.py, the gdstk script that draws the column |
+| benches/ | ngspice decks: macro, column_read, model_read, read_snm, hold_snm, sense_offset, bitline, decoder, retention; the Icarus testbenches logic_tb, logic_reset_tb and model_tb |
+| scripts/ | sizing tables, netlist and bench generators, the sequencer's synthesis and SPICE typing, the model's characterisation bench (model_bench.py), the stock-flow script (flow_ctrl.py), measurement and plot scripts |
+| tests/ | unit tests of the scripts and the sequencer's Icarus testbench; test inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | datasheet, design review, sizing notes, design failures, recorded runs |
 
-Generated files are committed beside their generators and say so in their first lines: spice/column_load.sp and spice/fusret.sp (scripts/gen_netlists.py), spice/row_decoder.sp (scripts/gen_row_decoder.py), benches/macro.sp (scripts/gen_macro_bench.py), benches/bitline.sp and benches/retention.sp (scripts/gen_benches.py). The sequencer netlist is built by `make ctrl` into build/ctrl/ and is not committed.
+Generated files are committed beside their generators and say so in their first lines: spice/column_load.sp and spice/fusret.sp (scripts/gen_netlists.py), spice/row_decoder.sp (scripts/gen_row_decoder.py), benches/macro.sp, benches/column_read.sp and benches/model_read.sp (scripts/gen_macro_bench.py), benches/bitline.sp and benches/retention.sp (scripts/gen_benches.py). The sequencer netlist is built by `make ctrl` into build/ctrl/ (Yosys writes it as Verilog and JSON, and scripts/verilog_to_spice.py types the JSON into SPICE) and is not committed.
