@@ -138,16 +138,120 @@ Results at each corner
 ----------------------
 
 The figures below come from the whole sign-off run ``signoff run signoff/fusret.toml`` of
-RUN_DATE on a fresh clone, made by CI's command. The macro, retention and model benches
+2026-12-24 that ended at 22:32 UTC on a fresh clone, made by CI's command, whose verdict
+was SIGNOFF PASS. The macro, retention and model benches
 simulate bit 0 from the drawn column's extraction and every other block as a schematic
 with estimated wire loads. The SNM benches run the bitcell schematic. The corners are tt
 (1.2 V, 25 C), ss and sf (1.08 V, 0 C), ff and fs (1.32 V, 85 C), with vret at 0.70, 0.67
 and 0.73 V respectively. The README's results tables list every row of the same run.
 
-RESULTS_TABLE
+.. list-table:: Whole sign-off run of 2026-12-24, 22:32 UTC
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - sf
+     - ff
+     - fs
+     - limit
+   * - read access, clock edge to dout (ns)
+     - 1.96
+     - 2.89 (3.06 at 85 C)
+     - 2.36
+     - 1.55
+     - 1.80
+     - 5
+   * - wake-up, ret falling to the first correct read (ns)
+     - 40.98
+     - 41.92
+     - 41.39
+     - 40.57
+     - 40.82
+     - 50
+   * - active power, 50 MHz, alternating read and write (mW)
+     - 0.189
+     - 0.148
+     - 0.155
+     - 0.252
+     - 0.235
+     - 0.3 at tt
+   * - vddp droop in the sense window (%)
+     - 4.0
+     - 3.9
+     - 3.8
+     - 4.3
+     - 4.2
+     - 5
+   * - retention leakage a bit at 0.73 V (nA)
+     - 0.0064 (recorded)
+     - 0.000085 (recorded)
+     - 0.00052 (recorded)
+     - 0.68
+     - 0.23 (recorded)
+     - 2 at ff
+   * - read SNM at 1.32 V, mean - 3 sigma, worst of 0 and 85 C (mV)
+     -
+     -
+     -
+     - 107
+     - 118
+     - 80
+   * - hold SNM at 0.67 V, mean - 3 sigma, worst of 0 and 85 C (mV)
+     - 196
+     - 202
+     - 238
+     - 198
+     - 159
+     - 60
+   * - bitline differential at se, mean and sigma of 30 samples (mV)
+     - 510, 34.8
+     - 272, 30.4
+     - 318, 30.0
+     - 755, 33.7
+     - 734, 35.8
+     - 150, 20 (budgets)
+   * - sense amplifier offset sigma, 50 samples (mV)
+     - 5.9
+     - 5.3
+     - 5.5
+     - 7.7
+     - 7.2
+     - 10 (budget)
+   * - model read access (ns)
+     - 1.926
+     - 2.836
+     - 2.343
+     - 1.530
+     - 1.763
+     -
+   * - model wake-up (ns)
+     - 40.93
+     - 41.84
+     - 41.34
+     - 40.53
+     - 40.76
+     - 50
+   * - model retention leakage a bit at the corner's vret (nA)
+     - 0.0074
+     - 0.00011
+     - 0.00047
+     - 0.72
+     - 0.28
+     - 2 at ff
+
+Read access, wake-up, power and droop come from the macro bench, the leakage at ff from
+the retention bench, the SNM from the bitcell schematic, the differential from the bitline
+bench and the offset from the sense_offset bench with the real se driver. The leakage
+marked recorded comes from ``signoff sim signoff/fusret.toml retention --corner
+tt,ss,sf,fs`` of 2026-12-24, 21:48 UTC, with the same netlists. Read SNM is a row at the
+fast-NMOS corners only, where it is worst. The stretch rows are met as well: retention
+leakage 0.68 nA against 1 nA, and hold SNM at 0.6 V 126 mV (fs, 0 C) against 40 mV.
 
 The bitline margin, (mean - 4.5 sigma of the differential at se) over the sense
-amplifier's offset sigma, is MARGIN against a minimum of 6.
+amplifier's offset sigma, is 14.5 against a minimum of 6 in the same run: the differential's worst mean is 272 mV
+(ss), its worst sigma 35.8 mV (fs), and the offset sigma 7.7 mV (ff). At the corner
+crossing ss, 1.08 V, 85 C the margin is not shown (see What was not run).
 
 Real-number model
 -----------------
@@ -173,11 +277,49 @@ earlier run.
    * - parameter
      - block simulation
      - at tt
-   MODEL_PARAMETERS
+   * - cell read current, bl and wl at vdd (uA)
+     - bitcell, operating point
+     - 62.6
+   * - bitline capacitance seen by the differential, blb floating (fF)
+     - drawn column, 10 uA drawn from bl for 0.5 ns
+     - 30.5
+   * - clk to clk_acc (ns)
+     - read-path deck: fusret_ctrl, timing, decoder and headers, the column as bit 0 and 15 sense fixtures
+     - 0.299
+   * - clk_acc to the word line at half swing (ns)
+     - read-path deck
+     - 0.869
+   * - clk_acc to se at half swing (ns)
+     - read-path deck
+     - 1.150
+   * - latch delay, se to q, at v_latch (ns)
+     - read-path deck, bit 0 (the drawn column)
+     - 0.328 at 510 mV
+   * - latch time constant (ps)
+     - 15 sense amplifiers on a ladder of bitline loads, 129 to 504 mV
+     - 11.4
+   * - q to dout with 20 fF and a buffer input (ns)
+     - read-path deck, slowest bit
+     - 0.150
+   * - leakage a bit at the corner (nA), its temperature and rail constants (C, V)
+     - one column built from its leaves, periphery rail at 0 V, operating points
+     - 0.0074, 20.6, 0.80
+   * - wake edge to hp_n and hp2_n at half swing (ns)
+     - read-path deck, wake edge
+     - 3.86, 7.43
+   * - header resistance, 20 um finger and whole periphery header (Ohm)
+     - power_switch, operating points at 50 uA and 5 mA
+     - 879, 10.8
+   * - periphery rail capacitance (pF)
+     - decoupling, timing, decoder and 16 columns, 1 MHz small signal
+     - 8.40
 
 At tt the same bench times one transistor read of the whole macro (a wake and two
 complementary reads, bit 0 the drawn column's extraction) and compares the model with it.
-MODEL_AGREEMENT
+The model gives 1.926 ns against 1.960 ns, an error of 1.8% against the 15% of the row
+model_agreement. At every corner it lies within 0.5% to 2.3% of the macro bench, and its
+wake-up within 0.1 ns (doc/runs.rst, section "Model against the transistors at every
+corner").
 
 The model's leakage follows one exponential in temperature, fitted over 30 C from the
 corner toward the middle of the range. It therefore meets the transistors at the corner
@@ -197,7 +339,9 @@ hotter than the macro's. The 69 kit cells that the RTL instantiates by name (del
 clock gates, header drivers, dout gates) are kept dont_touch, and the script fails if one
 of them is missing from the routed netlist or has another cell.
 
-FLOW_RESULTS
+The flow bench of the same sign-off run routed the sequencer with no detailed-route or
+antenna violation, and its worst setup slack was 0.400 ns (slow corner, at clk_acc) and its
+worst hold slack 0.241 ns (fast corner), against a minimum of 0 for both.
 
 The transistor benches do not run the routed netlist. They run build/ctrl/fusret_ctrl.sp,
 which mk/ctrl.mk synthesises with scripts/synth_ctrl.tcl at the typical Liberty (1.2 V,
@@ -221,27 +365,28 @@ with ret = 1, and checks the edges of ready and iso. The reset test
 Plots
 -----
 
-The plots are made by ``make plots`` from fresh runs, and the figures in their titles
-name the netlist.
+``make plots`` makes every plot again from fresh runs. The captions name the runs that
+made the plots here.
 
 .. figure:: plots/read_ss.png
 
-   A read of word 0xA at ss, 1.08 V, 0 C from the macro bench (``signoff sim
-   signoff/fusret.toml macro --corner ss --at temp=0``), bit 0 the drawn column's
-   extraction.
+   A read of word 0xA at ss, 1.08 V, 0 C from the macro bench of the sign-off run of
+   22:32 UTC, bit 0 the drawn column's extraction. ``make plots`` makes it again from
+   ``signoff sim signoff/fusret.toml macro --corner ss --at temp=0``.
 
 .. figure:: plots/wake_ss.png
 
-   A wake-up from retention at ss, 1.08 V, 0 C from the same run: ret falls 1 ns after
-   an edge, the headers hand the array rail from vret to vdd, the periphery rail charges
-   in two steps, and the first read returns word 0xA.
+   The first wake-up of the same run, from the state of a long sleep (vddp at 0 V, vdda
+   at vret): ret falls 1 ns after an edge, the headers hand the array rail from vret to
+   vdd, the periphery rail charges in two steps, and the first read returns word 0x0.
 
 .. figure:: plots/retention_leakage.png
 
    Retention leakage a bit against temperature at the ff corner, from the model (lines,
-   ``signoff sim signoff/fusret.toml model --corner ff``) and from the transistor
+   the model bench at ff in the sign-off run of 22:32 UTC) and from the transistor
    retention bench (points, ``signoff sim signoff/fusret.toml retention --corner ff --at
-   temp=25,55,85 --at vret=0.67,0.7,0.73``).
+   temp=25,55,85 --at vret=0.67,0.7,0.73`` of 21:15 UTC, bit 0 the drawn column's
+   extraction).
 
 .. figure:: plots/butterfly_read_ff_85c.png
 
@@ -255,4 +400,20 @@ name the netlist.
 What was not run
 ----------------
 
-NOT_RUN
+- The column's own configuration (signoff/column.toml) keeps its read access row open
+  with a 'tool:' reason, because its bench must also run the undrawn blocks. The same
+  figure is met in signoff/fusret.toml on the same netlists.
+- The bitline margin is not shown at the crossing ss, 1.08 V, 85 C (233 mV mean and
+  56 mV sigma of the differential over 30 samples). The five sign-off corners are met.
+- The model's own transistor read runs at tt only. At the other corners the macro bench
+  of the same run stands beside it.
+- The routed netlist of the sequencer is not simulated at transistor level, and KLayout
+  DRC and LVS are not run on the flow's GDS.
+- The extraction of the column is capacitance only. No noise is simulated in transient,
+  because ngspice devices are silent there.
+- Retention leakage on the transistors is a sign-off row at ff only. The other corners and
+  the temperature sweep of the plot are recorded runs (doc/runs.rst).
+- Budgets that are missed without failing a limit are listed in signoff/pending: the
+  bitline differential's sigma (34 to 36 mV against 20 mV), clock to address at ss
+  (0.67 ns against 0.4 ns), the kickback of the sense amplifier onto the bitline, and
+  the CPU time of an offset sample.

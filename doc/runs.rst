@@ -90,6 +90,15 @@ runs shared it.
    * - decoder
      - 5
      - 133 s
+   * - model
+     - 5, and 1 under a fault
+     - 2.0 min (ff, blocks and model); 4.0 min at tt with the transistor read
+   * - logic
+     - 1, and 1 under a fault
+     - a few seconds
+   * - flow
+     - 1
+     - 78 s of wall time on three threads
 
 Corner crossings
 ----------------
@@ -591,8 +600,8 @@ Model against the transistors at every corner
 ---------------------------------------------
 
 The model bench ran at every corner in the clean-clone CI run of 2026-12-24 that ended at
-21:41 UTC (``signoff run signoff/fusret.toml``, commit "Real-number model with its
-characterisation bench, ..."). Its figures are set here beside those of the transistor
+22:32 UTC (``signoff run signoff/fusret.toml``, on the commit "Macro decks start from a
+solved long-sleep state ..."). Its figures are set here beside those of the transistor
 benches of the same run. The model's read access and wake-up come from its Icarus
 simulation with the parameters characterised at that corner. The macro's figures are the
 worst of all 16 bits and both reads, with bit 0 the drawn column's extraction. The
@@ -602,7 +611,7 @@ because the sign-off run times that row at ff only. The retention bench holds vr
 0.73 V at every corner, so the model's figure is read at 0.73 V from its own leakage
 sweep.
 
-.. list-table:: Model and transistors, CI run and retention runs of 2026-12-24
+.. list-table:: Model and transistors, CI run of 22:32 UTC and retention runs of 21:48 UTC
    :header-rows: 1
 
    * - corner
@@ -616,7 +625,7 @@ sweep.
      - 0.0077 / 0.0064
      - 576 / 489
    * - ss, 1.08 V, 0 C
-     - 2.836 / 2.890
+     - 2.836 / 2.892
      - 41.84 / 41.92
      - 0.00015 / 0.000085
      - 304 / 240
@@ -636,8 +645,8 @@ sweep.
      - 0.277 / 0.229
      - 849 / 733
 
-The model's read access lies 0.5% to 2.3% below the macro's at every corner, and 1.7% at
-tt, where the row model_agreement compares it with its own transistor read (1.959 ns).
+The model's read access lies 0.5% to 2.3% below the macro's at every corner, and 1.8% at
+tt, where the row model_agreement compares it with its own transistor read (1.960 ns).
 Its wake-up follows, because the wake is two clock periods less 1 ns plus one access once
 the periphery rail has settled (8 to 11 ns after the wake edge in the model). Its
 differential is 13% to 27% above the macro's, because it takes the cell's read current at

@@ -41,12 +41,19 @@ def spec_rows(config):
     return rows
 
 
+OWN = {
+    "model": "model, from block runs with the extracted column; its transistor read as macro",
+    "logic": "RTL and model in Icarus",
+    "flow": "routed sequencer from the stock flow",
+}
+
+
 def netlist(bench):
     if bench in EXTRACTED:
         return "extracted column as bit 0, other blocks schematic"
     if bench in DRAWN:
         return "drawn column (GDS)"
-    return "schematic"
+    return OWN.get(bench, "schematic")
 
 
 def annotate(table, rows):
@@ -63,12 +70,18 @@ def annotate(table, rows):
     return "\n".join(out)
 
 
+VERDICTS = {
+    "PASS": "every check passed",
+    "OPEN": "every failure is an open item of signoff/pending",
+}
+
+
 def block(sections):
     lines = [BEGIN]
     for config, table, verdict_text, stamp in sections:
         lines += [
             f"From `signoff run signoff/{config}.toml` of {stamp:%Y-%m-%d %H:%M} UTC, whose verdict was "
-            f"SIGNOFF {verdict_text}: every failure is an open item of signoff/pending. Netlist says "
+            f"SIGNOFF {verdict_text}: {VERDICTS.get(verdict_text, 'see its report')}. Netlist says "
             "where each figure comes from, and Where gives the corner, temperature and mismatch "
             "samples of the worst value.",
             "",
