@@ -318,13 +318,13 @@ At tt the same bench times one transistor read of the whole macro (a wake and tw
 complementary reads, bit 0 the drawn column's extraction) and compares the model with it.
 The model gives 1.926 ns against 1.960 ns, an error of 1.8% against the 15% of the row
 model_agreement. At every corner it lies within 0.5% to 2.3% of the macro bench, and its
-wake-up within 0.1 ns (doc/runs.rst, section "Model against the transistors at every
+wake-up within 0.1 ns (Recorded runs, section "Model against the transistors at every
 corner").
 
-The model's leakage follows one exponential in temperature, fitted over 30 C from the
-corner toward the middle of the range. It therefore meets the transistors at the corner
-and the step, and lies above them farther away (see the plot below), so a model figure
-at another temperature is an upper estimate.
+The model's leakage follows one exponential in temperature, fitted to its own block runs
+at the corner and 30 C from it toward the middle of the range. At ff the transistor
+retention bench lies 5% below the model at 85 C and 23% and 31% below it at 55 C and
+25 C (see the plot below), so a model figure is an upper estimate of the leakage.
 
 Sequencer and its stock flow
 ----------------------------
@@ -412,7 +412,7 @@ What was not run
 - The extraction of the column is capacitance only. No noise is simulated in transient,
   because ngspice devices are silent there.
 - Retention leakage on the transistors is a sign-off row at ff only. The other corners and
-  the temperature sweep of the plot are recorded runs (doc/runs.rst).
+  the temperature sweep of the plot are recorded runs (Recorded runs).
 - Budgets that are missed without failing a limit are listed in signoff/pending: the
   bitline differential's sigma (34 to 36 mV against 20 mV), clock to address at ss
   (0.67 ns against 0.4 ns), the kickback of the sense amplifier onto the bitline, and

@@ -180,7 +180,7 @@ deck ran past that read and stopped at 532.35 ns, on the next read at the same m
 The event is se firing onto a bitline pair that the cell had pulled almost to full
 swing. Once se was placed for the margin and the read word line ended at se, the ss,
 0 C macro run finished at the default tolerance, so the macro now runs at the default
-tolerance (doc/runs.rst has the comparison).
+tolerance (Recorded runs has the comparison).
 
 Offset search read metastable trials as failures
 ------------------------------------------------
@@ -235,7 +235,7 @@ sign-off run, below its 6. The pair is now 0.45 um, which gives 272 mV and 36 mV
 
 The extracted bitline carries 14 fF of wiring against the 20.5 fF that the load copy's
 estimates present to a read with blb floating, so the drawn column's differential is
-larger than the schematic's at the same se. See doc/runs.rst for the figures on the
+larger than the schematic's at the same se. See Recorded runs for the figures on the
 extraction.
 
 Access edges that went uncounted

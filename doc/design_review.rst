@@ -4,7 +4,8 @@ Design review
 The plan of fusret was reviewed before design work, and reviewed again later from the
 specification and the plan alone. The landed first cut was then read block by block with
 its tt macro waveforms (rows 18 to 24), and the plan for the drawn column was read from
-the specification, the plan, the kit notes and the tree (rows 25 to 29). Every finding below was worked through against the kit's
+the specification, the plan, the kit notes and the tree (rows 25 to 29). Building the model, the logic bench and the
+flow, and plotting the wake, showed three more cases (rows 30 to 32). Every finding below was worked through against the kit's
 figures, and the design was changed where it failed. No limit was eased. The last column
 names the bench, row or recorded run of this project that covers the case, and says where
 that coverage is still open. Open items are also listed in signoff/pending.
@@ -29,7 +30,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - macro bench: the clock stops for 200 ns in retention and the array is read back.
        tests/ctrl_tb.sv checks the gate order in Icarus. Recorded run
        benches/recorded/reset_dwell.sp at tt and ff, 85 C: rst_n low for 5 us with the
-       clock stopped, no error after the wake (doc/runs.rst).
+       clock stopped, no error after the wake (Recorded runs).
    * - 2
      - Wake-up counted from the sampling edge hides a whole period when ret falls just
        after an edge.
@@ -57,7 +58,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - Supply order in the datasheet: vdd before vret, vret removed first.
      - Recorded power-up run benches/recorded/supply_order.sp at ss, 0 C and ff, 85 C:
        55 uA from vret and a 5.5 mV lift of vdd through 100 ohm at ff, 85 C with vret
-       first (doc/runs.rst).
+       first (Recorded runs).
    * - 6
      - One column on wl, se, pre_n and wr_en, 1/16 of the load, moves se by about 0.2 ns
        at ss.
@@ -70,7 +71,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - serious
      - About 18 edges with four addresses, the clock stopped in the dwell, dout loaded by a
        buffer input.
-     - Timed tt run of the macro bench, recorded in doc/runs.rst, with its points a cycle.
+     - Timed tt run of the macro bench, recorded in Recorded runs, with its points a cycle.
    * - 8
      - A read that resolves the wrong way can still give a short access time.
      - moderate
@@ -99,13 +100,13 @@ that coverage is still open. Open items are also listed in signoff/pending.
        active mode.
      - moderate
      - The retention header's n-well is on vdda (spice/power_switch.sp).
-     - macro bench prints ivret_active_ua: 0.55 nA into vret at ff, 85 C (doc/runs.rst).
+     - macro bench prints ivret_active_ua: 0.55 nA into vret at ff, 85 C (Recorded runs).
    * - 13
      - With the default sparse solver the macro cannot finish inside the run limit.
      - serious
      - The macro bench runs with option klu and a bench minutes setting.
      - Timed tt macro run, and the same run with the default solver, whose figures
-       agreed to the last digit (doc/runs.rst).
+       agreed to the last digit (Recorded runs).
    * - 14
      - Reads that return the same word leave dout with no edge to time.
      - moderate
@@ -144,7 +145,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - serious
      - The target prints the report and exits 0 whenever the bench ran, and says how
        signoff sim exited. Only `make test` judges rows.
-     - `make macro` on a fresh clone, timed in doc/runs.rst.
+     - `make macro` on a fresh clone, timed in Recorded runs.
    * - 19
      - The read ran at nearly full swing: the low bitline was near 0.1 V when se fired
        (bit-0 differential 799 mV at tt, 999 mV at ff, 403 mV at ss), so read energy,
@@ -154,7 +155,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
        by one delay pair of 0.45 um channel, placed for the bitline margin on the
        extracted column (differential at se at tt about 500 mV against 799 mV before).
      - bitline and macro benches: differential at se, read energy and access time at every
-       corner in doc/runs.rst; bl_margin goal.
+       corner in Recorded runs; bl_margin goal.
    * - 20
      - The sense amplifier's offset sigma was 23.8 mV against its 10 mV budget, set by the
        latch devices, and the high bitline was kicked down by about 0.38 V when se fired.
@@ -173,14 +174,14 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - The smaller swing moved little of the charge in the sense window, because a read
        discharges the bitlines into vss, and the resized amplifier draws more. The droop
        is mostly the drop across the periphery header while se fires, so its main
-       fingers grew from 400 um to 1400 um at the minimum hv length (doc/design_failures.rst).
+       fingers grew from 400 um to 1400 um at the minimum hv length (Design failures).
      - vddp_droop row, every corner.
    * - 22
      - The cell ratio of 2.75 left 48 mV of read SNM margin, paid in area and retention
        leakage.
      - moderate
      - Pull-down 0.45 um (cell ratio 2.25), set from read SNM at ff and fs under mismatch
-       with 27 mV of margin (doc/sizing.rst). It buys 0.12 nA a bit of retention leakage
+       with 27 mV of margin (Bitcell sizing). It buys 0.12 nA a bit of retention leakage
        and 2% of cell area.
      - read_snm and retention_leakage rows.
    * - 23
@@ -192,7 +193,7 @@ that coverage is still open. Open items are also listed in signoff/pending.
        smaller swing removed. The macro runs at the default tolerance with a 1 ns step
        limit (read access within 24 ps and droop within 0.25 points of reltol 1e-4 at tt),
        and the offset search was made cheaper (it replays the real driver's recorded se edge; about 7 s a sample against the planned 5 s, which stands open).
-     - CPU time of each bench a run in doc/runs.rst; CI time in the closing note.
+     - CPU time of each bench a run in Recorded runs, and the time that .ci/run prints.
    * - 24
      - scripts/macro_check.py skipped a dout bit whose expected edge it did not find, so
        read access could leave bits out unseen.
@@ -241,3 +242,25 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - column_read starts as the macro does and wakes on its first edge with no dwell.
        Every expected edge must be found (row 24).
      - column_read in CI.
+   * - 30
+     - The macro bench started from uic, so fusret_ctrl's reset had not settled in its
+       first 0.1 ns and the headers conducted: the first wake began with vddp at 0.28 V and
+       vdda below vret, not from the state of a long sleep.
+     - moderate
+     - The macro, column_read and model_read decks start from an operating point that holds
+       the cells, vdda and vddp by .ic and solves fusret_ctrl in reset.
+     - macro bench at every corner in CI (its initial solution holds vddp at 0 V); the
+       wake-up plot of the datasheet.
+   * - 31
+     - The model ignored hp2_n, so a sequencer that never closed the main periphery header
+       still read correctly around it.
+     - moderate
+     - An access with hp2_n off is early in the model and reads as unknown.
+     - logic bench (the model's early-access counter must stay 0).
+   * - 32
+     - A logic slip that moves hr_n and ha_n together inside one time step is invisible to
+       the logic bench, because the kit cells carry no delay in Icarus.
+     - moderate
+     - None in the model bench. The header edge order is checked by event count in
+       tests/ctrl_tb.sv on the RTL and its netlist.
+     - tests/test_ctrl_rtl.py.

@@ -54,7 +54,7 @@ The default tolerance moves read access by 24 ps and the droop by 0.25 points, f
 the margins of both rows, and the 1 ns step limit changes only the power average by 2%
 through the coarser sampling of the supply current. The macro and column_read benches run
 at the default tolerance with a 1 ns step limit. The ss stop that had forced reltol 1e-4
-is traced in doc/design_failures.rst.
+is traced in Design failures.
 
 CPU time of each bench
 ----------------------
@@ -179,7 +179,7 @@ hold_snm, so only its temperature crossings are listed.
 
 The read SNM of 0.44 mV at fs, 1.08 V, 85 C came from the SNM script, not the cell: the
 curves touch near the metastable point there, and the script measured a sliver
-(doc/design_failures.rst). After the fix, 30 samples at fs and ff, 1.08 V, 85 C give
+(Design failures). After the fix, 30 samples at fs and ff, 1.08 V, 85 C give
 101 mV (mean - 3 sigma), and the nominal fs cell 137 mV.
 
 Two crossings were then run with mismatch. At ss, 1.08 V, 85 C the bitline bench gives a
@@ -327,7 +327,7 @@ temperature put in its header. scripts/macro_check.py then read each run folder.
 Every read returned its word and every cell held its bit through both wakes, including
 the word whose write was sampled together with ret = 1 and had to be ignored. vddp at the
 edge after each access was within 0.07 mV of vdd at every corner. The droop in the sense
-window misses its 5% budget everywhere (see doc/design_failures.rst).
+window misses its 5% budget everywhere (see Design failures).
 
 The tt run had 4,665 time points over 570 ns: 199 a cycle in the alternating read and
 write cycles and 900 in the 180 ns of the clock-stopped dwell, where the 200 ps step limit

@@ -62,7 +62,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-24 22:32 UTC, whose verdict wa
 
 <!-- results:end -->
 
-The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column: DRC, LVS, its own rule check and read access with its extraction as bit 0. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row. The datasheet, doc/datasheet.rst, gives the results at each corner.
+The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column: DRC, LVS, its own rule check and read access with its extraction as bit 0. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row. The fusret datasheet gives the results at each corner.
 
 ## Getting started
 
