@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro_sequence  # noqa: E402
+from gen_benches import bus  # noqa: E402
 from gen_macro_bench import digital_waveform, clock_waveform, input_levels, pwl  # noqa: E402
 import gen_macro_bench  # noqa: E402
 from kit_verilog import KitError, prepare  # noqa: E402
@@ -69,13 +70,26 @@ def cell_node(prefix, word, node, flat):
     return f"{prefix}xcell{word}_{node}" if flat else f"{prefix}xcell{word}.{node}"
 
 
+def kit_cells():
+    kit = Path(os.environ.get("PDK_ROOT", "")) / CELLS / "spice/sg13g2_stdcell.spice"
+    if not kit.is_file():
+        raise BenchError(f"kit cell netlist not found: {kit}")
+    return kit
+
+
 def includes(env, ctrl=False):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     if ctrl:
-        kit = Path(os.environ.get("PDK_ROOT", "")) / CELLS / "spice/sg13g2_stdcell.spice"
-        if not kit.is_file():
-            raise BenchError(f"kit cell netlist not found: {kit}")
-        lines += [f".include {kit}", f".include {ROOT / 'build/ctrl/fusret_ctrl.sp'}"]
+        lines += [f".include {kit_cells()}", f".include {ROOT / 'build/ctrl/fusret_ctrl.sp'}"]
+    return lines
+
+
+def decoupling():
+    """The periphery's decoupling devices, as the macro netlist places them."""
+    lines = [line.replace(" vss", " 0") for line in (ROOT / "spice/fusret.sp").read_text().splitlines()
+             if line.lower().startswith("xdecap")]
+    if not lines:
+        raise BenchError("spice/fusret.sp holds no decoupling devices")
     return lines
 
 
@@ -152,7 +166,6 @@ def read_path_deck(env, c_bitline, flat):
     for bit in range(BITS):
         lines.append(f"Cload_dout{bit} dout{bit} 0 20f")
         lines.append(f"Xload_dout{bit} dout_seen{bit} dout{bit} vbench 0 sg13g2_buf_1")
-    bus = lambda name, width: " ".join(f"{name}{i}" for i in range(width))  # noqa: E731
     lines += ["", "* sequencer, headers as its load, access timing and decoder",
               f"Xctrl clk rst_n ce we ret {bus('addr', 4)} {bus('din', BITS)} {bus('q', BITS)} "
               f"{bus('a', 4)} {bus('d', BITS)} clk_acc wr ha_n hr_n hp_n hp2_n iso ready "
@@ -160,11 +173,7 @@ def read_path_deck(env, c_bitline, flat):
               "Xswitch vdd vret vdda vddp ha_n hr_n hp_n hp2_n power_switch",
               "Xtiming clk_acc wr pre_n wl_en se wr_en vddp 0 timing",
               f"Xdecoder {bus('a', 4)} wl_en iso {bus('wl', WORDS)} vddp 0 row_decoder", "",
-              "* periphery decoupling of the macro netlist"]
-    for line in (ROOT / "spice/fusret.sp").read_text().splitlines():
-        if line.lower().startswith("xdecap"):
-            lines.append(line.replace(" vss", " 0"))
-    lines.append("")
+              "* periphery decoupling of the macro netlist", *decoupling(), ""]
     nets = {"clk_acc", "wr", "wl_en", "pre_n", "se", "wr_en", "iso"}
     nets |= {f"a{i}" for i in range(4)} | {f"d{i}" for i in range(BITS)} | {f"wl{i}" for i in range(WORDS)}
     lines.append("* wire estimates of the macro netlist")
@@ -313,13 +322,9 @@ def header_deck(env, flat, resistance):
                   "Vpre pre_n 0 {vdd}", "Vse se 0 0", "Vwr_en wr_en 0 0", "Viso iso 0 0",
                   "Vclk_acc clk_acc 0 0", "Vwr wr 0 0",
                   "Xtiming clk_acc wr pre_n_timing wl_en se_timing wr_en_timing vddp 0 timing",
-                  "Xdecoder 0 0 0 0 wl_en iso " + " ".join(f"wl{w}" for w in range(WORDS)) + " vddp 0 row_decoder"]
-        for line in (ROOT / "spice/fusret.sp").read_text().splitlines():
-            if line.lower().startswith("xdecap"):
-                lines.append(line.replace(" vss", " 0"))
+                  f"Xdecoder 0 0 0 0 wl_en iso {bus('wl', WORDS)} vddp 0 row_decoder", *decoupling()]
         for column in range(BITS):
-            lines.append(f"Xcol{column} " + " ".join(f"wl{w}" for w in range(WORDS))
-                         + f" pre_n se wr_en iso 0 q{column} vdda vddp 0 column")
+            lines.append(f"Xcol{column} {bus('wl', WORDS)} pre_n se wr_en iso 0 q{column} vdda vddp 0 column")
             for word in range(WORDS):
                 one = (word + column) & 1
                 q = cell_node(f"xcol{column}.", word, "q", flat)
@@ -440,8 +445,7 @@ def transistor_read(env):
         if line.startswith(".include spice/column.sp"):
             continue
         kept.append(re.sub(r"^\.include (spice|build)/", rf".include {ROOT}/\1/", line))
-    kit = Path(os.environ.get("PDK_ROOT", "")) / CELLS / "spice/sg13g2_stdcell.spice"
-    deck = [kept[0], f".include {env['header']}", f".include {env['netlist']}", f".include {kit}", *kept[1:]]
+    deck = [kept[0], *includes(env), f".include {kit_cells()}", *kept[1:]]
     run_ngspice(folder, "read", "\n".join(deck) + "\n", results=False)
     done = subprocess.run([sys.executable, str(ROOT / "scripts/macro_check.py"), "model_read"],
                           capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
