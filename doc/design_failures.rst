@@ -298,3 +298,12 @@ settled. The decks now start from an operating point that holds the cells, vdda 
 at their long-sleep levels by .ic and solves fusret_ctrl in reset, so the first wake starts
 from vddp at 0 V and vdda at 0.67 V. At ss, 0 C the figures did not move (read access
 2.892 ns, wake-up 41.92 ns), and the op needed gmin stepping and converged.
+
+Bitline capacitance a thousand times small
+------------------------------------------
+
+The first model bench divided the injected charge in fC by the differential in V and then
+scaled the result by 1e-3, so it read 0.03 fF for the drawn column's bitline. The sense
+fixtures of the read-path deck then carried 30 aF loads and split by 930 mV before se,
+and the latch fit returned a negative time constant, which the bench refused. fC over V is
+already fF, and the bitline reads 30.5 fF at tt since the scale was removed.
