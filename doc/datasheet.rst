@@ -138,14 +138,14 @@ Results at each corner
 ----------------------
 
 The figures below come from the whole sign-off run ``signoff run signoff/fusret.toml`` of
-2026-12-24 that ended at 22:32 UTC on a fresh clone, made by CI's command, whose verdict
+2026-12-24 that ended at 23:22 UTC on a fresh clone, made by CI's command, whose verdict
 was SIGNOFF PASS. The macro, retention and model benches
 simulate bit 0 from the drawn column's extraction and every other block as a schematic
 with estimated wire loads. The SNM benches run the bitcell schematic. The corners are tt
 (1.2 V, 25 C), ss and sf (1.08 V, 0 C), ff and fs (1.32 V, 85 C), with vret at 0.70, 0.67
 and 0.73 V respectively. The README's results tables list every row of the same run.
 
-.. list-table:: Whole sign-off run of 2026-12-24, 22:32 UTC
+.. list-table:: Whole sign-off run of 2026-12-24, 23:22 UTC
    :header-rows: 1
 
    * - figure

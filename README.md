@@ -22,7 +22,7 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/column.toml` of 2026-12-24 22:08 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/column.toml` of 2026-12-24 23:01 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ From `signoff run signoff/column.toml` of 2026-12-24 22:08 UTC, whose verdict wa
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
 
-From `signoff run signoff/fusret.toml` of 2026-12-24 22:32 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/fusret.toml` of 2026-12-24 23:22 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
