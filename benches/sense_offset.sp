@@ -2,6 +2,8 @@ sense amplifier offset, binary search with the real se driver
 
 .include ../spice/timing.sp
 .include ../spice/sense_amp.sp
+.include ../spice/row_decoder.sp
+.include ../spice/replica_column.sp
 
 * circuit of the run, 0 for the recorded access and 1 for the search
 .param replay = 0
@@ -23,8 +25,15 @@ viso iso_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0)
 xbiso iso iso_in vbench 0 sg13g2_buf_4
 
 * timing block, se driver under test
-xtiming clk_acc wr pre_n wl_en se wr_en vddp 0 timing
+xtiming clk_acc wr rbl pre_n wl_en se wr_en vddp 0 timing
 rse se se_dut 1
+
+* replica bitline that fires se, its word line from the decoder's replica row
+* The address selects word 0, whose line is left unloaded.
+xdecoder 0 0 0 0 wl_en iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp 0 row_decoder
+xreplica rwl rbl pre_n vddp 0 replica_column
+cwrwl rwl 0 12.1f
+cwrbl rbl 0 15.5f
 
 * estimated wire on the row-wide controls
 cwse se 0 7.5f

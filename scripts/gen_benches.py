@@ -60,6 +60,25 @@ def access_devices():
     return devices
 
 
+def inverter_devices():
+    """The bitcell's inverter that drives q, read from its schematic: its pull-up and pull-down."""
+    lines = [line.split() for line in (ROOT / "spice/bitcell.sp").read_text().splitlines()]
+    devices = [fields for fields in lines if fields and fields[0].upper().startswith("X")
+               and len(fields) > 5 and fields[1] == "q" and fields[2] == "qb"]
+    if len(devices) != 2:
+        raise ValueError(f"spice/bitcell.sp: expected two devices from qb to q, found {len(devices)}")
+    return devices
+
+
+def cell_inverter():
+    """The inverter of the cell whose input is the read cell's high node, for its trip point."""
+    lines = [".subckt cell_inverter in out vdda vss"]
+    for fields in inverter_devices():
+        lines.append(" ".join([fields[0], "out", "in"] + fields[3:]))
+    lines.append(".ends cell_inverter")
+    return lines
+
+
 def load_column():
     """A column reduced to what loads wl, pre_n, se and wr_en.
 
@@ -93,6 +112,7 @@ def driver(name, source_text):
 
 def bitline():
     wl = bus("wl", WORDS)
+    high_node = cell_node("", 0, 0, "qb")
     # Row 0 of bit 0 holds 0, so bl falls; the other 15 rows hold 1 and leak from blb.
     states_bit0 = [0] + [1] * (WORDS - 1)
     lines = [
@@ -116,14 +136,21 @@ def bitline():
         lines += driver(f"d{bit}", "0")
     lines += [
         "",
-        "* timing and decoder",
-        "Xtiming clk_acc wr pre_n wl_en se wr_en vddp 0 timing",
-        f"Xdecoder {bus('a', 4)} wl_en iso {wl} vddp 0 row_decoder",
+        "* timing, decoder and replica column",
+        "Xtiming clk_acc wr rbl pre_n wl_en se wr_en vddp 0 timing",
+        f"Xdecoder {bus('a', 4)} wl_en iso {wl} rwl vddp 0 row_decoder",
+        "Xreplica rwl rbl pre_n vddp 0 replica_column",
+        f"Cwire_rbl rbl 0 {gen_netlists.WIRE_REPLICA_BITLINE_FF}f",
         "",
         "* bit 0 under test, the other 15 columns as loads on wl, se, pre_n and wr_en",
         "Xcol0 " + wl + f" pre_n se wr_en iso d0 q0 vdda vddp 0 {BIT0_CELL}",
         *load_column(),
         *[f"Xload{bit} {wl} pre_n se wr_en iso vdda vddp 0 bitline_load_column" for bit in range(1, BITS)],
+        "",
+        "* the read cell's opposite inverter alone, for its trip point",
+        *cell_inverter(),
+        "Vtrip_in trip_in 0 0",
+        "Xtrip_inverter trip_in trip_out vdda 0 cell_inverter",
         "",
         "* q0 into its dout gate in fusret_ctrl, with 3 fF of wire",
         "Cwire_q0 q0 0 3f",
@@ -131,13 +158,13 @@ def bitline():
         "",
         "* row-wide wires",
     ]
-    for net in [f"wl{r}" for r in range(WORDS)] + ["pre_n", "se", "wr_en", "iso"]:
+    for net in gen_netlists.ROW_NETS:
         lines.append(f"Cwire_{net} {net} 0 {ROW_WIRE_FF}f")
     # Start from set node voltages (uic) rather than an operating point, which stepped
     # through 256 forced latches for longer than the transient itself.
     lines += ["", "* stored pattern, precharged bitlines"]
     lines += cell_ic(0, states_bit0, "vdd")
-    lines.append(".ic v(xcol0.bl)={vdd} v(xcol0.blb)={vdd}")
+    lines.append(".ic v(xcol0.bl)={vdd} v(xcol0.blb)={vdd} v(rbl)={vdd}")
     for start in range(1, BITS, 4):
         lines.append(".ic " + " ".join(f"v(xload{bit}.bl)={{vdd}} v(xload{bit}.blb)={{vdd}}"
                                        for bit in range(start, min(start + 4, BITS))))
@@ -147,8 +174,9 @@ def bitline():
         "",
         ".control",
         "set num_threads=1",
-        "save v(vddp) v(se) v(wl0) v(wl_en) v(xcol0.bl) v(xcol0.blb) v(q0) v(pre_n) i(vddp)",
-        "tran 10p 3.5n uic",
+        "save v(vddp) v(se) v(wl0) v(wl_en) v(xcol0.bl) v(xcol0.blb) v(q0) v(pre_n) v(rbl) v(rwl) i(vddp) "
+        f"v({high_node}) v(trip_in) v(trip_out)",
+        "tran 10p 4n 0 20p uic",
         "",
         "* differential at sense enable, bit 0 reading 0",
         "meas tran vddp_level find v(vddp) at=0.1n",
@@ -157,7 +185,7 @@ def bitline():
         "meas tran t_wl when v(wl0)=$&half rise=1 td=1n",
         "meas tran bl_at_se find v(xcol0.bl) when v(se)=$&half rise=1 td=1n",
         "meas tran blb_at_se find v(xcol0.blb) when v(se)=$&half rise=1 td=1n",
-        "meas tran q_end find v(q0) at=3.4n",
+        "meas tran q_end find v(q0) at=3.9n",
         "meas tran t_wl_en when v(wl_en)=$&half rise=1 td=1n",
         "let t_sense_end = t_se + 0.5e-9",
         "meas tran charge_window integ i(vddp) from=t_wl_en to=t_sense_end",
@@ -170,6 +198,24 @@ def bitline():
         "echo \"wl_to_se_ns = $&wl_to_se\"",
         "echo \"clk_to_wl_ns = $&clk_to_wl\"",
         "echo \"q_read = $&q_end\"",
+        "",
+        "* lowest high node of the read cell while its word line is up",
+        "* The window runs from 10% of the rising word line to 10% of the falling one,",
+        "* wider than the access device's threshold on both sides.",
+        "let tenth = vddp_level / 10",
+        "meas tran t_wl_up when v(wl0)=$&tenth rise=1 td=1n",
+        "meas tran t_wl_down when v(wl0)=$&tenth fall=1 td=1n",
+        f"meas tran high_low min v({high_node}) from=t_wl_up to=t_wl_down",
+        "set high_low_v = \"$&high_low\"",
+        "",
+        "* trip point of the opposite inverter, where its output equals its input",
+        "let top = @vdda[dc]",
+        "dc vtrip_in 0 $&top 20m",
+        "meas dc v_trip when v(trip_out)=v(trip_in)",
+        "let stability = ($high_low_v - v_trip) * 1000",
+        "echo \"high_node_min_v = $high_low_v\"",
+        "echo \"trip_v = $&v_trip\"",
+        "echo \"read_stability_mv = $&stability\"",
         ".endc",
         "",
         ".end",
@@ -205,8 +251,9 @@ def retention():
         "Varray vdda_switch vdda 0",
         "",
         "* periphery unpowered: timing inputs and decoder address at 0 V",
-        "Xtiming 0 0 pre_n wl_en se wr_en vddp 0 timing",
-        f"Xdecoder 0 0 0 0 wl_en iso {wl} vddp 0 row_decoder",
+        "Xtiming 0 0 rbl pre_n wl_en se wr_en vddp 0 timing",
+        f"Xdecoder 0 0 0 0 wl_en iso {wl} rwl vddp 0 row_decoder",
+        "Xreplica rwl rbl pre_n vddp 0 replica_column",
         *columns(wl, data=None),
     ]
     lines += ["", "* alternating rows, so every bitline has eight cells leaking into it"]

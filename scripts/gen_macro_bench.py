@@ -13,6 +13,18 @@ PRINT_STEP_PS = 200
 MAX_STEP_PS = 1000
 seq = macro_sequence.MACRO
 
+# hierarchy around the cells of signoff/fusret.toml
+MACRO_INCLUDES = ["spice/fusret.sp", "spice/column.sp", "spice/column_load.sp",
+                  "build/ctrl/fusret_ctrl.sp"]
+
+# signoff/column.toml lists the drawn column alone, so its bench includes the undrawn
+# blocks and the leaves of the load copies itself. It leaves out spice/column.sp, whose
+# leaf includes signoff would keep and so define the leaves a second time.
+COLUMN_READ_INCLUDES = ["spice/fusret.sp", "spice/column_load.sp", "build/ctrl/fusret_ctrl.sp",
+                        "spice/timing.sp", "spice/row_decoder.sp", "spice/power_switch.sp",
+                        "spice/replica_column.sp", "spice/bitcell.sp", "spice/precharge.sp",
+                        "spice/write_driver.sp", "spice/sense_amp.sp"]
+
 # word lines of the words read, and the header gates, for the datasheet's plots
 PLOTTED = ["v(xdut.wl0)", "v(xdut.wl5)", "v(xdut.wl10)", "v(xdut.wl15)",
            "v(xdut.ha_n)", "v(xdut.hr_n)", "v(xdut.hp_n)", "v(xdut.hp2_n)"]
@@ -66,7 +78,7 @@ def input_levels():
     return levels
 
 
-def deck(title):
+def deck(title, includes):
     words = seq.initial_words()
     lines = [
         title,
@@ -74,10 +86,7 @@ def deck(title):
         "* scripts/macro_sequence.py;",
         "* edit those, not this file.",
         "",
-        ".include spice/fusret.sp",
-        ".include spice/column.sp",
-        ".include spice/column_load.sp",
-        ".include build/ctrl/fusret_ctrl.sp",
+        *(f".include {path}" for path in includes),
         "",
         "* macro supplies",
         "Vdd vdd 0 {vdd}",
@@ -175,12 +184,13 @@ def deck(title):
 
 def main():
     global seq
-    benches = [("macro", "fusret macro bench"), ("column_read", "fusret column read bench"),
-               ("model_read", "fusret transistor read for the model")]
-    for name, title in benches:
+    benches = [("macro", "fusret macro bench", MACRO_INCLUDES),
+               ("column_read", "fusret column read bench", COLUMN_READ_INCLUDES),
+               ("model_read", "fusret transistor read for the model", MACRO_INCLUDES)]
+    for name, title, includes in benches:
         seq = macro_sequence.SEQUENCES[name]
         path = ROOT / "benches" / f"{name}.sp"
-        path.write_text(deck(title))
+        path.write_text(deck(title, includes))
         print(f"wrote {path.relative_to(ROOT)}: {len(seq.COMMANDS)} edges, stop at {seq.stop_time():.1f} ns")
     return 0
 

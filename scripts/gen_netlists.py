@@ -19,6 +19,10 @@ DECAP_UNITS = 5
 # from its extraction, so only column_load carries them.
 WIRE_BITLINE_FF = 10.5
 WIRE_BITLINE_COUPLING_FF = 5.0
+WIRE_REPLICA_BITLINE_FF = WIRE_BITLINE_FF + WIRE_BITLINE_COUPLING_FF
+
+# Nets that run across the 16 columns; rwl runs to the replica beside bit 15
+ROW_NETS = [f"wl{r}" for r in range(WORDS)] + ["rwl", "pre_n", "se", "wr_en", "iso"]
 
 
 def banner(source):
@@ -31,6 +35,10 @@ def column_load(column_text):
     if not re.search(r"^\.subckt column\b", column_text, re.M):
         raise ValueError("spice/column.sp has no .subckt column")
     body = re.sub(r"^\.subckt column\b", ".subckt column_load", column_text, flags=re.M)
+
+    # Drop the leaf includes, which only LVS of the drawn column needs. The deck that
+    # places the load copies supplies the leaves, and a second copy would redefine them.
+    body = re.sub(r"^(\* leaf cells\n)?(\.include\s.*\n)+\n?", "", body, flags=re.M | re.I)
     if re.search(r"^C", column_text, re.M | re.I):
         raise ValueError("spice/column.sp holds a capacitor; its wires come from the extraction")
     wires = "\n".join([
@@ -86,9 +94,10 @@ def fusret():
     lines += decap_lines("vss")
     lines += [
         "",
-        "* access timing and row decoder",
-        "Xtiming clk_acc wr pre_n wl_en se wr_en vddp vss timing",
-        f"Xdecoder {bus('a', 4)} wl_en iso {wl} vddp vss row_decoder",
+        "* access timing, row decoder and replica column beside bit 15",
+        "Xtiming clk_acc wr rbl pre_n wl_en se wr_en vddp vss timing",
+        f"Xdecoder {bus('a', 4)} wl_en iso {wl} rwl vddp vss row_decoder",
+        "Xreplica rwl rbl pre_n vddp vss replica_column",
         "",
         "* columns: bit 0 is the drawn column, the rest its load copy",
     ]
@@ -96,8 +105,10 @@ def fusret():
         cell = "column" if bit == 0 else "column_load"
         lines.append(f"Xcol{bit} {wl} pre_n se wr_en iso d{bit} q{bit} vdda vddp vss {cell}")
     lines += ["", "* row-wide wires across 16 columns"]
-    for net in [f"wl{r}" for r in range(WORDS)] + ["pre_n", "se", "wr_en", "iso"]:
+    for net in ROW_NETS:
         lines.append(f"Cwire_{net} {net} vss {WIRE_ROW_FF}f")
+    lines += ["", "* replica bitline, a bitline's wire with its coupling to the vddp-held complement",
+              f"Cwire_rbl rbl vss {WIRE_REPLICA_BITLINE_FF}f"]
     lines += ["", "* short wires between blocks"]
     for net in (["clk_acc", "wr", "wl_en"] + [f"a{i}" for i in range(4)]
                 + [f"d{i}" for i in range(BITS)] + [f"q{i}" for i in range(BITS)]):

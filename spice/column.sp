@@ -1,5 +1,11 @@
 * fusret column
 
+* leaf cells
+.include bitcell.sp
+.include precharge.sp
+.include write_driver.sp
+.include sense_amp.sp
+
 .subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n se wr_en iso d q vdda vddp vss
 

@@ -32,7 +32,7 @@ X1 a m vddp vss timing_inv wn=0.3u wp=0.6u l={l}
 X2 m y vddp vss timing_inv wn=0.3u wp=0.6u l={l}
 .ends timing_pair
 
-.subckt timing clk_acc wr pre_n wl_en se wr_en vddp vss
+.subckt timing clk_acc wr rbl pre_n wl_en se wr_en vddp vss
 
 * input buffer
 Xin1 clk_acc start_n vddp vss timing_inv wn=0.6u wp=1.2u
@@ -44,37 +44,45 @@ Xwr1 wr wr_b vddp vss timing_inv
 * clk_acc, so the word-line enable follows one pair later.
 Xd1 start tap1 vddp vss timing_pair
 
-* bitline development, one shorter pair
-* Placed for the bitline margin on the extracted column. L = 0.40 um left
-* 200 mV mean at ss against 34 mV sigma at fs, a margin of 5.5 offset sigma;
-* 0.45 um gives 272 mV and 36 mV (30 samples each). The differential falls
-* steeply for shorter pairs because the word line is still rising.
+* word-line pulse, four pairs
+* Sets the end of a write's word line and the precharge release, which a
+* write at ss, 0 C needs to flip the cell through the weak hv pull-up.
+* Reads end earlier, at se.
 Xd3 tap1 tap2 vddp vss timing_pair l=0.45u
-
-* sense and latch, three pairs
-* Sets the end of the word-line pulse: four pairs in all, which a write
-* at ss, 0 C needs to flip the cell through the weak hv pull-up.
 Xd5 tap2 d5 vddp vss timing_pair
 Xd6 d5 d6 vddp vss timing_pair
 Xd7 d6 tap3 vddp vss timing_pair
 Xend tap3 tap3_b vddp vss timing_inv wn=0.6u wp=1.2u
 
-* precharge release: 16 precharge units and 7.5 fF of wire
+* precharge release: 16 precharge units, the replica's and 7.5 fF of wire
 Xpre1 start tap3_b pre_b vddp vss timing_nand2 wn=1.2u wp=1.2u
 Xpre2 pre_b pre_n vddp vss timing_inv wn=2u wp=6u
 
-* read word line ends at se
-* The latch has the differential once se rises, so the cell stops pulling
-* the bitline there rather than at tap3, which keeps the read swing small.
-Xcut tap2 wr_b cut_b vddp vss timing_nand2 wn=0.6u wp=0.6u
+* read window, low from clk_acc to tap3 on reads
+Xwin tap3_b wr_b window_b vddp vss timing_nand2 wn=2u wp=2u
 
-* word-line enable into the decoder's 16 nand gates
-Xwle1 tap1 tap3_b cut_b wle_b vddp vss timing_nand3 wn=1.35u wp=0.9u
+* sense enable from the replica bitline, reads only
+* One NOR stage drives the 16 latch tails and 12 fF of wire straight from
+* rbl, because every gate between rbl and se adds bitline swing that does
+* not track the cell: a trip inverter, a nand and a driver took 0.17 ns
+* from rbl crossing 0.7 V at tt, 0.3 V of the read bitline. se rises once
+* rbl falls a PMOS threshold below vddp. The window device sits at vddp,
+* so the rbl device, which switches last, is next to se. 24 um and 32 um
+* raise se in about 60 ps at tt; half as wide took 80 ps and 30 mV more
+* swing. The 0.5 um rbl pull-down only holds se low before the trip and
+* gives way to the PMOS. The window pull-down clears se at the end of the
+* read and holds it low through writes, when rbl falls too.
+Xse_pw se_m window_b vddp vddp sg13_lv_pmos w=32u l=0.13u ng=16
+Xse_pr se rbl se_m vddp sg13_lv_pmos w=24u l=0.13u ng=12
+Xse_nr se rbl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xse_nw se window_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xse_inv se se_b vddp vss timing_inv wn=0.6u wp=0.6u
+
+* word-line enable into the decoder's 17 nand gates
+* A read's word line ends at se, so the cell stops pulling the bitline once
+* the latch has the differential.
+Xwle1 tap1 tap3_b se_b wle_b vddp vss timing_nand3 wn=1.35u wp=0.9u
 Xwle2 wle_b wl_en vddp vss timing_inv wn=1u wp=2u
-
-* sense enable: 16 latch tails and 7.5 fF of wire, reads only
-Xse1 tap2 tap3_b wr_b se_b vddp vss timing_nand3 wn=1.5u wp=1u
-Xse2 se_b se vddp vss timing_inv wn=3u wp=6u
 
 * write enable into 16 write drivers
 Xwe1 tap1 tap3_b wr we_b vddp vss timing_nand3 wn=1.5u wp=1u

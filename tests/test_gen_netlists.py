@@ -21,6 +21,10 @@ def capacitors(text, subckt):
             (line.split() for line in body[0].splitlines()) if fields and fields[0][0] in "Cc"}
 
 
+def includes(text):
+    return re.findall(r"^\.include\s+(\S+)", text, re.M | re.I)
+
+
 # Check the drawn column and its load copy
 def test_column_holds_no_capacitor():
     print("spice/column.sp: capacitors", capacitors(COLUMN, "column"))
@@ -62,3 +66,19 @@ def test_column_with_a_capacitor_is_refused():
 def test_text_without_a_column_is_refused():
     with pytest.raises(ValueError, match="no .subckt column"):
         gen_netlists.column_load("* empty\n")
+
+
+# Check the leaf includes
+def test_column_includes_its_leaves():
+    found = includes(COLUMN)
+    print("spice/column.sp: includes", found)
+    assert found == ["bitcell.sp", "precharge.sp", "write_driver.sp", "sense_amp.sp"]
+    for name in found:
+        assert (ROOT / "spice" / name).is_file()
+
+
+def test_load_copy_includes_no_leaf():
+    load = gen_netlists.column_load(COLUMN)
+    print("column_load: includes", includes(load))
+    assert includes(load) == []
+    assert "* leaf cells" not in load

@@ -64,6 +64,62 @@ def test_bench_expects_no_rise_with_wl_en_low_or_iso_high():
     assert words[:16] == [str(word) for word in range(16)]
 
 
+def level(text, source, time):
+    """Logic level of a bench PWL source at time, in ns."""
+    points = re.search(rf"^v{source} {source}_in 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    value = None
+    for when, volts in zip(points[::2], points[1::2]):
+        if float(when.rstrip("n")) <= time:
+            value = volts
+    return int(value == "{vdd}")
+
+
+def test_bench_sequence_drives_every_address():
+    print("sampling the bench inputs in every step")
+    text = gen_row_decoder.bench()
+    addresses = []
+    for step, (word, enable, iso) in enumerate(gen_row_decoder.STEPS):
+        start = step * gen_row_decoder.PERIOD
+        address = sum(level(text, f"a{bit}", start + 0.6) << bit for bit in range(4))
+        assert address == word
+        assert level(text, "wl_en", start + 1.0) == enable
+        assert level(text, "iso", start + 1.0) == iso
+        assert level(text, "pre_n", start + 1.0) == enable
+        if enable and not iso:
+            addresses.append(address)
+    assert sorted(addresses) == list(range(16))
+
+
+def test_bench_loads_each_word_line_with_its_row_of_access_gates():
+    text = gen_row_decoder.bench()
+    access = gen_row_decoder.access_devices()
+    assert not re.search(r"^x\S+ .* bitcell$", text, re.M | re.I)
+    for word in range(16):
+        gates = re.findall(rf"^X\S+ \S+ wl{word} \S+ 0 (.*)$", text, re.M)
+        assert len(gates) == 32
+        assert sorted(set(gates)) == sorted({" ".join(fields[5:]) for fields in access})
+        assert re.search(rf"^cw{word} wl{word} 0 7.5f$", text, re.M)
+
+
+def test_bench_loads_rwl_with_the_replica_column_and_its_wire():
+    text = gen_row_decoder.bench()
+    assert re.search(r"^\.include \.\./spice/replica_column\.sp$", text, re.M)
+    assert re.search(r"^xdut a0 a1 a2 a3 wl_en iso (wl\d+ ){16}rwl vddp 0 row_decoder$", text, re.M)
+    assert re.search(r"^x\S+ rwl rbl pre_n vddp 0 replica_column$", text, re.M)
+    assert re.search(rf"^c\S+ rwl 0 {gen_row_decoder.gen_netlists.WIRE_ROW_FF}f$", text, re.M)
+    assert re.search(r"^xbpre_n pre_n pre_n_in vbench 0 sg13g2_buf_4$", text, re.M)
+
+
+def test_bench_counts_rwl_among_its_checks():
+    text = gen_row_decoder.bench()
+    steps = len(gen_row_decoder.STEPS)
+    assert f"if done = {steps * 17}" in text
+    assert "let peak = vecmax(v(rwl)[first,last])" in text
+    assert "if timed = 16" in text
+    assert 'echo "rwl_skew_ns = $&skew"' in text
+    assert "set num_threads=1" in text
+
+
 def test_committed_files_are_current():
     print("comparing the committed netlist and testbench with the generator")
     assert gen_row_decoder.main(["--check"]) == 0

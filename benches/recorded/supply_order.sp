@@ -18,12 +18,9 @@ fusret power-up from 0 V, supply order
 
 * include the kit cells, the blocks and the sequencer
 .include sg13g2_stdcell.spice
-.include bitcell.sp
-.include precharge.sp
-.include write_driver.sp
-.include sense_amp.sp
 .include row_decoder.sp
 .include timing.sp
+.include replica_column.sp
 .include power_switch.sp
 .include column.sp
 .include column_load.sp
