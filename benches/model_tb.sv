@@ -112,6 +112,7 @@ module model_tb;
                  dut.u_array.leakage_per_bit(5.0 * step, 0.67 + 0.03 * rail));
     $display("model.access_ns = %0.6g", access_second);
     $display("model.access_equation_ns = %0.6g", dut.u_array.access_time());
+    $display("model.se_ns = %0.6g", dut.u_array.se_time());
     $display("model.bl_diff_mv = %0.6g", 1.0e3 * dut.u_array.bitline_differential());
     $display("model.wake_ns = %0.6g", wake);
     $display("model.vddp_settle_ns = %0.6g", dut.u_array.vddp_ready_after_wake());

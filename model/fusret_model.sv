@@ -29,13 +29,20 @@ module fusret_array (
   // Read path
   real t_clock;         // clk to clk_acc, ns
   real t_wordline;      // clk_acc to the selected word line at half swing, ns
-  real t_se;            // clk_acc to se at half swing, ns
   real i_cell;          // cell read current at full word line, uA
   real c_bitline;       // bitline capacitance seen by the differential, fF
   real t_latch;         // se to q at the reference differential, ns
   real tau_latch;       // latch regeneration time constant, ns
   real v_latch;         // reference differential of the latch fit, V
   real t_out;           // q to dout with its load, ns
+
+  // Sense enable from the replica bitline
+  real t_wordline_replica;  // clk_acc to rwl at half swing, ns
+  real t_rwl_ramp;          // rwl from half to full swing, ns
+  real c_replica;           // rbl capacitance from vddp to the trip point, fF
+  real v_trip;              // rbl level that puts se at half swing, V
+  real replica_cells;       // replica cells on rwl
+  real t_se_stage;          // rbl crossing v_trip to se at half swing, ns
 
   // Leakage a bit in retention, I = i_leak * exp((T - temp) / t_leak + (V - vret) / v_leak)
   real i_leak;          // nA at temp and vret
@@ -58,34 +65,57 @@ module fusret_array (
   endfunction
 
   initial begin
-    vdd            = plusarg("vdd");
-    vret           = plusarg("vret");
-    temp           = plusarg("temp");
-    t_clock        = plusarg("t_clock");
-    t_wordline     = plusarg("t_wordline");
-    t_se           = plusarg("t_se");
-    i_cell         = plusarg("i_cell");
-    c_bitline      = plusarg("c_bitline");
-    t_latch        = plusarg("t_latch");
-    tau_latch      = plusarg("tau_latch");
-    v_latch        = plusarg("v_latch");
-    t_out          = plusarg("t_out");
-    i_leak         = plusarg("i_leak");
-    t_leak         = plusarg("t_leak");
-    v_leak         = plusarg("v_leak");
-    t_first_finger = plusarg("t_first_finger");
-    t_main_finger  = plusarg("t_main_finger");
-    r_first_finger = plusarg("r_first_finger");
-    r_periphery    = plusarg("r_periphery");
-    c_periphery    = plusarg("c_periphery");
-    vddp_settled   = plusarg("vddp_settled");
+    vdd                = plusarg("vdd");
+    vret               = plusarg("vret");
+    temp               = plusarg("temp");
+    t_clock            = plusarg("t_clock");
+    t_wordline         = plusarg("t_wordline");
+    i_cell             = plusarg("i_cell");
+    c_bitline          = plusarg("c_bitline");
+    t_latch            = plusarg("t_latch");
+    tau_latch          = plusarg("tau_latch");
+    v_latch            = plusarg("v_latch");
+    t_out              = plusarg("t_out");
+    t_wordline_replica = plusarg("t_wordline_replica");
+    t_rwl_ramp         = plusarg("t_rwl_ramp");
+    c_replica          = plusarg("c_replica");
+    v_trip             = plusarg("v_trip");
+    replica_cells      = plusarg("replica_cells");
+    t_se_stage         = plusarg("t_se_stage");
+    i_leak             = plusarg("i_leak");
+    t_leak             = plusarg("t_leak");
+    v_leak             = plusarg("v_leak");
+    t_first_finger     = plusarg("t_first_finger");
+    t_main_finger      = plusarg("t_main_finger");
+    r_first_finger     = plusarg("r_first_finger");
+    r_periphery        = plusarg("r_periphery");
+    c_periphery        = plusarg("c_periphery");
+    vddp_settled       = plusarg("vddp_settled");
   end
 
   // Read access equations
+  // se fires once the replica cells have drawn c_replica * (vdd - v_trip)
+  // from rbl. Their current is taken to grow in a straight ramp from nothing
+  // at rwl's half swing to replica_cells * i_cell at full swing, because rbl
+  // reaches the trip point before rwl has finished rising.
+  function automatic real replica_discharge();
+    real charge;
+    real current;
+    charge = c_replica * (vdd - v_trip);
+    current = replica_cells * i_cell;
+    if (charge / current >= t_rwl_ramp / 2.0)
+      return charge / current + t_rwl_ramp / 2.0;
+    return $sqrt(2.0 * charge * t_rwl_ramp / current);
+  endfunction
+
+  function automatic real se_time();
+    return t_wordline_replica + replica_discharge() + t_se_stage;
+  endfunction
+
   // The cell discharges one bitline from the word line's half-swing point
   // until se, and the latch regenerates from that differential.
   function automatic real bitline_differential();
-    return i_cell * (t_se - t_wordline) / c_bitline;
+    return i_cell * (se_time() - t_wordline) / c_bitline;
   endfunction
 
   function automatic real sense_delay(input real differential);
@@ -93,7 +123,7 @@ module fusret_array (
   endfunction
 
   function automatic real access_time();
-    return t_clock + t_se + sense_delay(bitline_differential()) + t_out;
+    return t_clock + se_time() + sense_delay(bitline_differential()) + t_out;
   endfunction
 
   // Retention leakage equations

@@ -27,6 +27,8 @@ ROW_SECOND = 0xA
 LADDER = [0.5 * 1.14 ** k for k in range(BITS)]   # bitline load of each sense fixture, times c_bitline
 INJECT_UA = 10.0               # bitline capacitance: charge drawn from bl
 INJECT_NS = 0.5
+TRIP_STEP_MV = 1.0             # se trip point: rbl sweep step
+RWL_LATE = 0.9                 # rwl ramp: share of vdd timed after the half swing
 LOAD_FIRST_MA = 0.05           # header resistance: load on vddp
 LOAD_MAIN_MA = 5.0
 LEAK_STEP_C = 30.0             # leakage slopes: temperature and rail steps
@@ -93,6 +95,60 @@ def decoupling():
     return lines
 
 
+def wire_estimates(nets):
+    """Wire capacitors of the macro netlist on the given nets, tied to ground."""
+    lines = {}
+    for line in (ROOT / "spice/fusret.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("cwire_") and fields[1] in nets:
+            lines[fields[1]] = f"{fields[0]} {fields[1]} 0 {fields[3]}"
+    missing = sorted(set(nets) - set(lines))
+    if missing:
+        raise BenchError(f"spice/fusret.sp has no wire estimate on {', '.join(missing)}")
+    return [lines[net] for net in sorted(lines)]
+
+
+def subcircuit_ports(text, name):
+    """Ports and instance lines of one subcircuit, with continuation lines joined.
+
+    Subcircuits defined inside it are skipped, so their devices are not its own.
+    """
+    joined = re.sub(r"\n\+", " ", text)
+    ports, body, depth = None, [], 0
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+                ports = [field.lower() for field in fields[2:] if "=" not in field]
+        elif keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            if depth == 0:
+                return ports, body
+            depth -= 1
+        elif keyword.startswith("x") and depth == 0:
+            body.append([field.lower() for field in fields if "=" not in field])
+    raise BenchError(f"the netlist has no complete subcircuit {name}")
+
+
+def replica_cells(text):
+    """Replica cells whose access gates are on rwl, counted in the netlist."""
+    cell_ports, _ = subcircuit_ports(text, "replica_cell")
+    column_ports, instances = subcircuit_ports(text, "replica_column")
+    if "rwl" not in cell_ports or "rwl" not in column_ports:
+        raise BenchError("replica_cell or replica_column has no rwl port")
+    gate = cell_ports.index("rwl") + 1
+    count = sum(1 for fields in instances
+                if fields[-1] == "replica_cell" and len(fields) == len(cell_ports) + 2
+                and fields[gate] == "rwl")
+    if count == 0:
+        raise BenchError("replica_column has no replica cell on rwl")
+    return count
+
+
 def run_ngspice(folder, name, text, results=True):
     """Run one deck in its own folder; results come back as 'name value' lines."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -141,8 +197,8 @@ def fixture_states():
     return words[ROW_FIRST], words[ROW_SECOND]
 
 
-# Read path: sequencer, timing, decoder, sense fixtures
-def read_path_deck(env, c_bitline, flat):
+# Read path: sequencer, timing, decoder, replica column, sense fixtures
+def read_path_deck(env, c_bitline, v_trip, flat):
     vdd = env["vdd"]
     half = vdd / 2
     gen_macro_bench.seq = SEQUENCE
@@ -166,21 +222,18 @@ def read_path_deck(env, c_bitline, flat):
     for bit in range(BITS):
         lines.append(f"Cload_dout{bit} dout{bit} 0 20f")
         lines.append(f"Xload_dout{bit} dout_seen{bit} dout{bit} vbench 0 sg13g2_buf_1")
-    lines += ["", "* sequencer, headers as its load, access timing and decoder",
+    lines += ["", "* sequencer, headers as its load, access timing, decoder and replica column",
               f"Xctrl clk rst_n ce we ret {bus('addr', 4)} {bus('din', BITS)} {bus('q', BITS)} "
               f"{bus('a', 4)} {bus('d', BITS)} clk_acc wr ha_n hr_n hp_n hp2_n iso ready "
               f"{bus('dout', BITS)} vdd 0 fusret_ctrl",
               "Xswitch vdd vret vdda vddp ha_n hr_n hp_n hp2_n power_switch",
-              "Xtiming clk_acc wr pre_n wl_en se wr_en vddp 0 timing",
-              f"Xdecoder {bus('a', 4)} wl_en iso {bus('wl', WORDS)} vddp 0 row_decoder", "",
+              "Xtiming clk_acc wr rbl pre_n wl_en se wr_en vddp 0 timing",
+              f"Xdecoder {bus('a', 4)} wl_en iso {bus('wl', WORDS)} rwl vddp 0 row_decoder",
+              "Xreplica rwl rbl pre_n vddp 0 replica_column", "",
               "* periphery decoupling of the macro netlist", *decoupling(), ""]
-    nets = {"clk_acc", "wr", "wl_en", "pre_n", "se", "wr_en", "iso"}
+    nets = {"clk_acc", "wr", "wl_en", "pre_n", "se", "wr_en", "iso", "rwl", "rbl"}
     nets |= {f"a{i}" for i in range(4)} | {f"d{i}" for i in range(BITS)} | {f"wl{i}" for i in range(WORDS)}
-    lines.append("* wire estimates of the macro netlist")
-    for line in (ROOT / "spice/fusret.sp").read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("cwire_") and fields[1] in nets:
-            lines.append(f"{fields[0]} {fields[1]} 0 {fields[3]}")
+    lines += ["* wire estimates of the macro netlist", *wire_estimates(nets)]
     lines += ["", "* bit 0: the column as listed, the drawn one when its extraction is in the netlist",
               "Xcol0 " + bus("wl", WORDS) + " pre_n se wr_en iso d0 q0 vdda vddp 0 column"]
     words = SEQUENCE.initial_words()
@@ -214,9 +267,16 @@ def read_path_deck(env, c_bitline, flat):
               f"targ v(clk_acc) val={half} rise=1 td={after}n",
               f"meas tran t_wordline trig v(clk_acc) val={half} rise=1 td={after}n "
               f"targ v(wl{ROW_SECOND}) val={half} rise=1 td={after}n",
+              f"meas tran t_wordline_replica trig v(clk_acc) val={half} rise=1 td={after}n "
+              f"targ v(rwl) val={half} rise=1 td={after}n",
+              f"meas tran t_rwl_late trig v(clk_acc) val={half} rise=1 td={after}n "
+              f"targ v(rwl) val={RWL_LATE * vdd} rise=1 td={after}n",
+              f"meas tran t_se_stage trig v(rbl) val={v_trip} fall=1 td={after}n "
+              f"targ v(se) val={half} rise=1 td={after}n",
               f"meas tran t_se trig v(clk_acc) val={half} rise=1 td={after}n "
               f"targ v(se) val={half} rise=1 td={after}n"]
-    for name in ("t_first_finger", "t_main_finger", "t_clock", "t_wordline", "t_se"):
+    for name in ("t_first_finger", "t_main_finger", "t_clock", "t_wordline", "t_wordline_replica",
+                 "t_rwl_late", "t_se_stage", "t_se"):
         lines += record(name, f"{name} * 1e9", out)
     for bit in range(BITS):
         new = (second >> bit) & 1
@@ -276,6 +336,43 @@ def cell_deck(env):
     return "\n".join(lines)
 
 
+# Trip point of the se stage
+# clk_acc and wr low hold the read window open, so se follows rbl alone.
+def trip_deck(env):
+    vdd = env["vdd"]
+    lines = ["model se trip point", *includes(env), "",
+             "Vddp vddp 0 {vdd}", "Vclk_acc clk_acc 0 0", "Vwr wr 0 0", "Vrbl rbl 0 {vdd}",
+             "Xtiming clk_acc wr rbl pre_n wl_en se wr_en vddp 0 timing", "",
+             ".control", "set num_threads=1", f"dc vrbl 0 {vdd} {TRIP_STEP_MV}m",
+             f"meas dc trip find v(rbl) when v(se)={vdd / 2}"]
+    lines += record("v_trip", "trip", "trip.txt")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Replica bitline capacitance
+# The deck draws the selected cells' own current from rbl, with rwl low, so rbl
+# slews as in a read, and times its fall from vddp to the trip point. The
+# timing block sits on rbl with the window open, so the se stage's input
+# counts as it does in a read.
+def replica_deck(env, current, v_trip):
+    vdd = env["vdd"]
+    start = 2.0
+    lines = ["model replica bitline capacitance", *includes(env), "",
+             "Vddp vddp 0 {vdd}", "Vclk_acc clk_acc 0 0", "Vwr wr 0 0",
+             f"Vpre pre_n 0 PWL(0 0 1n 0 1.1n {vdd})",
+             "Xreplica 0 rbl pre_n vddp 0 replica_column",
+             "Xtiming clk_acc wr rbl pre_n_timing wl_en se wr_en vddp 0 timing",
+             *wire_estimates({"rbl", "se"}), "",
+             f"Irbl rbl 0 PWL(0 0 {start}n 0 {start + 0.01}n {current:.3f}u)", "",
+             ".control", "set num_threads=1", f"tran 2p {start + 5.0}n",
+             f"meas tran crossing when v(rbl)={v_trip} fall=1 td={start}n"]
+    charge = f"{current:.3f} * (crossing * 1e9 - {start + 0.005})"
+    lines += record("c_replica", f"{charge} / ({vdd} - {v_trip})", "replica.txt")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def leak_step(temp):
     return LEAK_STEP_C if temp < TEMP_MIDDLE_C else -LEAK_STEP_C
 
@@ -321,8 +418,10 @@ def header_deck(env, flat, resistance):
                   "", "* periphery on vddp: decoupling, timing, decoder and the 16 columns",
                   "Vpre pre_n 0 {vdd}", "Vse se 0 0", "Vwr_en wr_en 0 0", "Viso iso 0 0",
                   "Vclk_acc clk_acc 0 0", "Vwr wr 0 0",
-                  "Xtiming clk_acc wr pre_n_timing wl_en se_timing wr_en_timing vddp 0 timing",
-                  f"Xdecoder 0 0 0 0 wl_en iso {bus('wl', WORDS)} vddp 0 row_decoder", *decoupling()]
+                  "Xtiming clk_acc wr rbl pre_n_timing wl_en se_timing wr_en_timing vddp 0 timing",
+                  f"Xdecoder 0 0 0 0 wl_en iso {bus('wl', WORDS)} rwl vddp 0 row_decoder",
+                  "Xreplica rwl rbl pre_n vddp 0 replica_column",
+                  *wire_estimates({"rwl", "rbl"}), *decoupling()]
         for column in range(BITS):
             lines.append(f"Xcol{column} {bus('wl', WORDS)} pre_n se wr_en iso 0 q{column} vdda vddp 0 column")
             for word in range(WORDS):
@@ -367,13 +466,29 @@ def characterise(env):
         raise BenchError("cell deck: the read disturbed the cell")
     parameters.update(run_ngspice(folder, "bitline", bitline_deck(env, flat)))
 
-    read = run_ngspice(folder, "read_path", read_path_deck(env, parameters["c_bitline"], flat))
+    # Count the replica cells, then find the trip point and the load it is reached through
+    parameters["replica_cells"] = replica_cells(env["netlist"].read_text())
+    print(f"model: {parameters['replica_cells']} replica cells on rwl")
+    parameters.update(run_ngspice(folder, "trip", trip_deck(env)))
+    if not 0 < parameters["v_trip"] < env["vdd"]:
+        raise BenchError(f"trip deck: v_trip = {parameters['v_trip']} V is outside the rail")
+    current = parameters["replica_cells"] * parameters["i_cell"]
+    parameters.update(run_ngspice(folder, "replica", replica_deck(env, current, parameters["v_trip"])))
+
+    read = run_ngspice(folder, "read_path", read_path_deck(env, parameters["c_bitline"],
+                                                          parameters["v_trip"], flat))
     read.pop("vdd")
+    measured = {"t_se": read.pop("t_se")}
     differentials = [read.pop(f"dv{bit}") for bit in range(BITS)]
     senses = [read.pop(f"t_sense{bit}") for bit in range(BITS)]
     outs = [read.pop(f"t_out{bit}") for bit in range(BITS)]
     accesses = [read.pop(f"t_access{bit}") for bit in range(BITS)]
+    measured["t_access"] = accesses[0]
+    late = read.pop("t_rwl_late")
     parameters.update(read)
+
+    # Extend rwl's rise from its half swing to full swing as a straight line
+    parameters["t_rwl_ramp"] = (late - parameters["t_wordline_replica"]) * 0.5 / (RWL_LATE - 0.5)
 
     # The ladder gives the slope of the latch delay, and the column of bit 0 its level.
     fit = latch_fit(differentials[1:], senses[1:])
@@ -395,7 +510,7 @@ def characterise(env):
     for name, value in parameters.items():
         if not math.isfinite(value) or (name not in ("temp",) and value <= 0):
             raise BenchError(f"characterised {name} = {value} is not usable")
-    return parameters
+    return parameters, measured
 
 
 def run_model(env, parameters):
@@ -430,7 +545,7 @@ def run_model(env, parameters):
             sweep.append(line.split()[1:])
     (env["folder"] / "leakage_sweep.csv").write_text(
         "temp_c,vret_v,leak_na\n" + "".join(",".join(row) + "\n" for row in sweep))
-    for name in ("model.access_ns", "model.wake_ns", "model.leak_na", "model.errors"):
+    for name in ("model.access_ns", "model.se_ns", "model.wake_ns", "model.leak_na", "model.errors"):
         if name not in figures:
             raise BenchError(f"model bench printed no {name}")
     return figures
@@ -461,11 +576,14 @@ def transistor_read(env):
 def main():
     try:
         env = corner()
-        parameters = characterise(env)
+        parameters, measured = characterise(env)
         print("model: parameters at " + env["name"])
         for name, value in parameters.items():
-            print(f"model:   {name:16s} {value:.5g}")
+            print(f"model:   {name:18s} {value:.5g}")
         figures = run_model(env, parameters)
+        print(f"model: clk_acc to se {figures['model.se_ns']:.4g} ns, read path {measured['t_se']:.4g} ns")
+        print(f"model: clk to dout {figures['model.access_ns']:.4g} ns, "
+              f"read path bit 0 {measured['t_access']:.4g} ns")
         if figures["model.errors"] != 0:
             raise BenchError(f"the model read back {figures['model.errors']:.0f} wrong words")
         if env["name"] == "tt":
