@@ -76,9 +76,13 @@ Operation
 
 An access is accepted at a rising edge that samples ce = 1 and ret = 0 while ready is 1.
 The address and data registers load at that edge and the access runs self-timed from it.
-Precharge is released, the word line rises once the address is decoded, the sense
-amplifiers fire one delay pair later, the read word line falls at sense enable, and
-precharge returns once the latches have resolved. A write leaves dout unchanged.
+Precharge is released and the word line rises once the address is decoded. Together with
+it, a 17th decoder row raises the replica word line, on which 11 replica cells discharge a
+replica bitline as a column's cell discharges its bitline. Sense enable rises once the
+replica bitline has fallen about 0.4 V, through a single NOR stage, so the read window
+follows the cell's own current at every corner. The read word line falls at sense enable,
+and precharge returns once the latches have resolved. Writes keep the delay chain's
+pulse, and a write leaves dout unchanged.
 
 Accesses sampled while ready is 0, and every access sampled with ret = 1, are ignored.
 This includes the edge that enters retention, so a write presented together with ret = 1
@@ -259,9 +263,12 @@ Real-number model
 model/fusret_model.sv models the array, the periphery and the rails behind fusret_ctrl, and
 its module fusret_model has the macro's own pins. Its read access is the sum of the
 clock-to-clk_acc delay, the delay from clk_acc to sense enable, the latch delay at the
-bitline differential and the isolation gate into the dout load. The differential is the
-cell's read current times the time from the word line's half swing to sense enable, over
-the bitline capacitance. The latch delay is t_latch + tau_latch ln(v_latch / differential).
+bitline differential and the isolation gate into the dout load. Sense enable follows the
+replica bitline: from the replica word line's half swing, the replica cells draw
+c_replica (vdd - v_trip) from it, with a current that rises in a straight ramp to
+replica_cells i_cell over the rest of the word line's rise, and the se stage then adds its
+own delay. The differential is the cell's read current times the time from the word
+line's half swing to sense enable, over the bitline capacitance. The latch delay is t_latch + tau_latch ln(v_latch / differential).
 Retention leakage a bit is i_leak exp((T - temp) / t_leak + (V - vret) / v_leak) at the
 corner's temperature and rail. The periphery rail after a wake charges through the 20 um
 finger and then through the whole header into the periphery's capacitance, and an access
@@ -269,7 +276,8 @@ before it has settled to 98% reads as unknown.
 
 The bench ``model`` (scripts/model_bench.py) characterises these parameters at the
 corner it runs at, from the netlists that signoff supplies. Nothing is typed in from an
-earlier run.
+earlier run. The tt column is from ``signoff sim signoff/fusret.toml model --corner tt
+--samples 0`` of 2026-12-25, bit 0 the drawn column's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -284,23 +292,39 @@ earlier run.
      - drawn column, 10 uA drawn from bl for 0.5 ns
      - 30.5
    * - clk to clk_acc (ns)
-     - read-path deck: fusret_ctrl, timing, decoder and headers, the column as bit 0 and 15 sense fixtures
+     - read-path deck: fusret_ctrl, timing, decoder, replica column and headers, the column
+       as bit 0 and 15 sense fixtures
      - 0.299
    * - clk_acc to the word line at half swing (ns)
      - read-path deck
-     - 0.869
-   * - clk_acc to se at half swing (ns)
+     - 0.877
+   * - clk_acc to the replica word line at half swing (ns)
      - read-path deck
-     - 1.150
+     - 0.876
+   * - replica word line from half to full swing, as a straight line (ns)
+     - read-path deck, from its half and 90% points
+     - 0.068
+   * - replica cells on the replica word line
+     - counted in the replica column's netlist
+     - 11
+   * - replica bitline level at which se crosses half swing (V)
+     - timing block, DC sweep of rbl with the read window open
+     - 0.766
+   * - replica bitline capacitance down to that level (fF)
+     - replica column and timing block, the replica cells' current drawn from rbl
+     - 50.7
+   * - replica bitline at the trip level to se at half swing (ns)
+     - read-path deck
+     - 0.089
    * - latch delay, se to q, at v_latch (ns)
      - read-path deck, bit 0 (the drawn column)
-     - 0.328 at 510 mV
+     - 0.294 at 260 mV
    * - latch time constant (ps)
-     - 15 sense amplifiers on a ladder of bitline loads, 129 to 504 mV
-     - 11.4
+     - 15 sense amplifiers on a ladder of bitline loads
+     - 15.8
    * - q to dout with 20 fF and a buffer input (ns)
      - read-path deck, slowest bit
-     - 0.150
+     - 0.151
    * - leakage a bit at the corner (nA), its temperature and rail constants (C, V)
      - one column built from its leaves, periphery rail at 0 V, operating points
      - 0.0074, 20.6, 0.80
@@ -311,15 +335,17 @@ earlier run.
      - power_switch, operating points at 50 uA and 5 mA
      - 879, 10.8
    * - periphery rail capacitance (pF)
-     - decoupling, timing, decoder and 16 columns, 1 MHz small signal
-     - 8.40
+     - decoupling, timing, decoder, replica column and 16 columns, 1 MHz small signal
+     - 8.48
 
 At tt the same bench times one transistor read of the whole macro (a wake and two
 complementary reads, bit 0 the drawn column's extraction) and compares the model with it.
-The model gives 1.926 ns against 1.960 ns, an error of 1.8% against the 15% of the row
-model_agreement. At every corner it lies within 0.5% to 2.3% of the macro bench, and its
-wake-up within 0.1 ns (Recorded runs, section "Model against the transistors at every
-corner").
+The model gives 1.771 ns against 1.819 ns, an error of 2.6% against the 15% of the row
+model_agreement, and puts se 1.030 ns after clk_acc, as the read-path deck does. Its
+differential at se, 315 mV at tt, lies above the bitline bench's 250 mV, because it takes
+the cell's current at full word line and full bitline from the word line's half swing on.
+The latch delay depends on the differential only through its logarithm, so the access time
+is not moved much by it.
 
 The model's leakage follows one exponential in temperature, fitted to its own block runs
 at the corner and 30 C from it toward the middle of the range. At ff the transistor
@@ -400,20 +426,22 @@ made the plots here.
 What was not run
 ----------------
 
-- The column's own configuration (signoff/column.toml) keeps its read access row open
-  with a 'tool:' reason, because its bench must also run the undrawn blocks. The same
-  figure is met in signoff/fusret.toml on the same netlists.
-- The bitline margin is not shown at the crossing ss, 1.08 V, 85 C (233 mV mean and
-  56 mV sigma of the differential over 30 samples). The five sign-off corners are met.
 - The model's own transistor read runs at tt only. At the other corners the macro bench
   of the same run stands beside it.
 - The routed netlist of the sequencer is not simulated at transistor level, and KLayout
   DRC and LVS are not run on the flow's GDS.
-- The extraction of the column is capacitance only. No noise is simulated in transient,
-  because ngspice devices are silent there.
+- The extraction of the column is capacitance only, so the resistance of the periphery
+  rails reaches no bench. No noise is simulated in transient, because ngspice devices are
+  silent there.
+- Only the column is drawn. The replica column, the timing block, the decoder, the
+  headers and the sequencer are schematics with estimated wire loads, and the top level
+  has no LVS netlist.
 - Retention leakage on the transistors is a sign-off row at ff only. The other corners and
   the temperature sweep of the plot are recorded runs (Recorded runs).
-- Budgets that are missed without failing a limit are listed in signoff/pending: the
-  bitline differential's sigma (34 to 36 mV against 20 mV), clock to address at ss
-  (0.67 ns against 0.4 ns), the kickback of the sense amplifier onto the bitline, and
-  the CPU time of an offset sample.
+- The macro bench was not run at the corner crossings with the replica bitline; the
+  bitline, sense_offset and decoder benches were (Recorded runs, "Corner crossings").
+- Items that are missed without failing a limit are listed in signoff/pending: the
+  bitline differential's sigma at ss, 0 C (20.15 mV against the 20 mV budget), clock to
+  address at ss (0.67 ns against 0.4 ns), the kickback of the sense amplifier onto the
+  bitline, the CPU time of an offset sample, the read energy that the word line's fall
+  after se sets, and the agreement of the bitline and macro benches within 5 mV.

@@ -307,3 +307,73 @@ scaled the result by 1e-3, so it read 0.03 fF for the drawn column's bitline. Th
 fixtures of the read-path deck then carried 30 aF loads and split by 930 mV before se,
 and the latch fit returned a negative time constant, which the bench refused. fC over V is
 already fF, and the bitline reads 30.5 fF at tt since the scale was removed.
+
+Replica trip through three gates
+--------------------------------
+
+The first replica column had two selected cells, and se followed rbl through a trip
+inverter, a three-input nand that gates out writes, and the se driver. The bitline bench at
+tt gave 825 mV at se, more than the delay pair it replaced. The trip inverter's output
+crossed mid-rail only when rbl had fallen to 0.39 V, and the nand and the driver took
+another 0.2 ns, while the read bitline falls about 2 V/ns. Four cells and faster,
+skewed gates still gave 494 mV, because 0.17 ns passed between rbl crossing 0.7 V and se.
+The stage that does not track the cell had to be short, so se is now driven by one NOR
+stage straight from rbl, with the read window on its other input. Its PMOS, 24 um on rbl
+and 32 um on the window, raise se once rbl falls a threshold below vddp. With eight cells
+that gave 304 mV at tt and 256 to 348 mV over the corners, and with eleven cells 219 to
+263 mV at the sign-off corners at nominal (bitline bench, extracted bit 0).
+
+Read word line that outlived se
+-------------------------------
+
+With the trip point measured, the bitline bench at ss found no falling word line inside its
+3.5 ns run. se rose at 2.65 ns, wl_en fell at 2.9 ns, and the decoder's enable gate then
+took until 3.54 ns to bring word line 0 below 10% of vddp, because one 1 um device pulls
+en down against the 17 NAND gates. The read word line still ends at se, but 0.9 ns after
+it at ss. The bench now runs to 4 ns, so the read-stability window closes inside it. The
+lowest high node of the read cell stays about 0.6 V above its inverter's trip point at ss,
+so the decoder was left as it is.
+
+Replica cell defined twice
+--------------------------
+
+The replica cell was first a subcircuit of its own in spice/replica_column.sp. signoff
+drops a listed cell's definition from a deck that includes its file, but it kept the
+replica cell, so every deck that includes the file warned of a redefined replica_cell. The
+cell is now defined inside replica_column, where it is local.
+
+Bitline bench held to its print step
+------------------------------------
+
+The bitline bench's `tran 10p` also capped the solver's step at 10 ps, so the run grew
+from 16 to 26 s of CPU at tt when it was lengthened to 4 ns. A 20 ps step limit gives 19 s,
+and the differential moved by 1.6 mV. The read-stability window first read nothing too,
+because the DC sweep of the trip point ran with the transient's save list, which held
+neither of its nodes.
+
+Model bench without the replica column
+--------------------------------------
+
+The model bench's first run with the replica stopped at once: "the netlist has no complete
+subcircuit replica_cell". signoff writes only the cells that a command bench names into
+the netlist it hands over, and the model bench still named the seven blocks it had before
+the replica column. The replica column is now among its cells, and at tt the bench counts
+11 replica cells, puts se 1.030 ns after clk_acc as the read-path deck does, and agrees
+with its transistor read within 2.6%.
+
+Read energy that did not fall
+-----------------------------
+
+With se from the replica bitline the differential at se fell from 489 to 260 mV at tt, yet
+the tt macro bench gave 5.02 pJ a read cycle against 4.65 pJ with the delay-chain se. A
+probe of the tt bitline deck timed the path from se to the word line: se_b 48 ps, the
+word-line enable 108 ps later, the decoder's en another 152 ps, the row's NAND 107 ps and
+the word line's half swing 97 ps, so the word line falls 0.51 ns after se. In that time
+the low bitline falls on to 0.06 V, so a read swings it nearly fully before and after the
+change, and the replica bitline, its row and the se stage come on top. Doubling the
+enable inverter, a 4 um en pull-down and 2 um word-line pull-downs took 0.13 ns off the
+path but left the low bitline at 0.13 V and delayed the word line's rise by 29 ps, so
+they were not kept. The energy falls only when the word line is cut off within about
+0.1 ns of se, which needs a path from se to the drivers shorter than the enable chain.
+That is not built and stands open in signoff/pending (read_energy_after_se); active power
+stays within its limit.

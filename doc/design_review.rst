@@ -5,7 +5,10 @@ The plan of fusret was reviewed before design work, and reviewed again later fro
 specification and the plan alone. The landed first cut was then read block by block with
 its tt macro waveforms (rows 18 to 24), and the plan for the drawn column was read from
 the specification, the plan, the kit notes and the tree (rows 25 to 29). Building the model, the logic bench and the
-flow, and plotting the wake, showed three more cases (rows 30 to 32). Every finding below was worked through against the kit's
+flow, and plotting the wake, showed three more cases (rows 30 to 32). The landed macro was
+then run on a fresh clone, its bitline bench rerun at ss, 1.08 V, 85 C, and the plans for
+a replica-bitline sense enable and for drawing the periphery read from the specification,
+the plan, the kit notes and the tree (rows 33 to 40). Every finding below was worked through against the kit's
 figures, and the design was changed where it failed. No limit was eased. The last column
 names the bench, row or recorded run of this project that covers the case, and says where
 that coverage is still open. Open items are also listed in signoff/pending.
@@ -208,9 +211,8 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - serious
      - column.toml lists the column's leaves and the macro's other blocks as cells with no
        layout, so they are only noted.
-     - lvs and the read_access row of column.toml in CI. Kind analog still fails that row
-       because its bench runs undrawn blocks, which stands in signoff/pending with the
-       figure met on the extracted column.
+     - Superseded by row 33: listing the leaves with no layout made the read_access row of
+       column.toml "met on the schematic", which fails it.
    * - 26
      - se placed on the schematic with a grounded wire estimate loses margin on the
        extraction, because the twin bitlines couple and a floating blb counts the coupled
@@ -264,3 +266,74 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - None in the model bench. The header edge order is checked by event count in
        tests/ctrl_tb.sv on the RTL and its netlist.
      - tests/test_ctrl_rtl.py.
+   * - 33
+     - Row 25's fix was wrong. A cell listed in a configuration of kind analog with no
+       layout makes every row whose bench runs it "met on the schematic", which fails the
+       row, so column.toml's read access could never pass.
+     - serious
+     - column.toml lists the drawn column alone. spice/column.sp includes its four leaf
+       files for LVS, and column_read includes the undrawn blocks itself as the column's
+       surroundings. The load copy drops the includes, so no subcircuit is defined twice.
+     - column.toml SIGNOFF PASS in CI, read access on the extraction at ss, 0 C and 85 C.
+   * - 34
+     - At ss, 1.08 V, 85 C the differential at se was 163 to 368 mV, mean 233 and sigma
+       56 mV over 30 samples, so mean - 4.5 sigma was negative. The word-line-to-se time
+       spread 0.178 to 0.350 ns, because the window was one delay pair that mismatches
+       apart from the decoder path. At ff and fs the same pair gave 600 to 755 mV.
+     - serious
+     - se comes from a replica bitline that the word-line path drives
+       (spice/replica_column.sp, the NOR se stage of spice/timing.sp), so the window
+       follows the cell's discharge.
+     - The project's rows bl_diff_mean_ss_hot and bl_diff_sigma_ss_hot and the goal
+       bl_margin_ss_hot in CI; the lock's bl_margin goal; a recorded 300-sample bitline
+       run at ss, 1.08 V, 85 C (Recorded runs).
+   * - 35
+     - Replica targets of 200 to 350 mV mean and a sigma under 15% of the mean cannot
+       meet the margin goal, which pairs the lowest mean with the largest sigma over the
+       corners.
+     - serious
+     - Targets from the goal: mean 200 to 300 mV and sigma at most 30 mV at every corner
+       and at ss, 85 C, so (200 - 4.5 x 30) / 7.7 = 8.4.
+     - The project's rows bl_swing_mean and bl_swing_sigma at the five corners, and the
+       two ss, 85 C rows.
+   * - 36
+     - A replica word line from a copy of the last NAND and driver skips the decoder's
+       enable gate, and a replica cell with its node tied to vss pulls more than a cell,
+       so rbl trips early and the differential comes from the se buffer's delay.
+     - serious
+     - rwl is a 17th decoder row on the decoder's own enable net with its address inputs
+       tied high, loaded like a word line. Each replica cell holds its rbl-side node low
+       through its own pull-down. k = 11 was chosen from the simulated word-line-to-se time.
+     - decoder bench: rwl judged in every step and rwl_skew_ns printed (0.7 to 1.5 ps from
+       the word line at the crossings, with every row on the macro's 12.1 fF wire
+       estimate). bitline bench: wl_to_se_ns and the differential at every corner.
+   * - 37
+     - The top level cannot pass LVS against spice/fusret.sp, which holds ideal wire
+       capacitors, defines none of its blocks and uses the Yosys netlist of the sequencer
+       rather than the stock flow's routed one.
+     - serious
+     - An LVS netlist of the top level typed from the same tables, with the sequencer from
+       the flow's final netlist. Not built yet: the top level is not drawn.
+     - Open in signoff/pending (review_top_level_lvs).
+   * - 38
+     - Extraction is capacitance only, so the resistance of the vddp rails never reaches a
+       bench, while two narrow rails across 16 columns come to an estimated 7 to 11 Ohm
+       against about 2 Ohm that the droop leaves.
+     - serious
+     - vddp strapped from an upper metal, its resistance measured from the drawn geometry
+       by the project's own script, held to 1 Ohm and carried into the schematic. Not
+       built yet: the periphery is not drawn.
+     - Open in signoff/pending (review_rail_resistance).
+   * - 39
+     - Every further drawn block, the replica in every bench and the ss, 85 C samples add
+       CPU time, which would put CI past 30 minutes.
+     - moderate
+     - The CPU table is rebuilt with every configuration's runs. The decoder bench loads
+       its word lines with the 32 access gates of each row instead of 256 whole cells.
+     - CPU time of each bench in Recorded runs; CI time in the closing note.
+   * - 40
+     - The latch's kickback dips the high bitline while the read word line is still up
+       after se, and no bench checked that the read cell keeps its data.
+     - moderate
+     - A dynamic read-stability row. Its margin needs no change to the kickback.
+     - read_stability row at every corner, 30 samples, from the bitline bench.

@@ -60,8 +60,10 @@ CPU time of each bench
 ----------------------
 
 Each figure is the CPU time of one run, taken from ``/usr/bin/time`` around ``signoff sim``
-with one core, or from the ngspice process of a run, on this 8-core machine while other
-runs shared it.
+or from the wall time of a many-sample run over the runs it held, on this machine with
+two runs at a time, on 2026-12-25 with se from the replica bitline. Rows marked "not timed
+again" keep the figure of the delay-chain design, whose benches for them did not change
+beyond the replica column's load.
 
 .. list-table:: CPU time a run
    :header-rows: 1
@@ -71,34 +73,42 @@ runs shared it.
      - CPU time a run
    * - macro
      - 6
-     - 6.6 min (tt, extracted column)
+     - 8.2 min (tt, extracted column)
    * - column_read
      - 2
-     - about 4 min (ss)
+     - 5.5 min (ss, 0 C and 85 C, extracted netlists)
    * - bitline
-     - 150
-     - 13 to 16 s
+     - 180 (30 samples at the five corners and at ss, 85 C)
+     - 17 to 22 s for a nominal run at the crossings; 18 s a sample over 300 samples at
+       ss, 85 C and 26 s a sample over 120 samples at tt, ss, ff and ss, 85 C
    * - sense_offset
      - 250
-     - about 7 s (ss, mismatch); 12.8 s for a nominal run
+     - about 8 s a sample in a 6-sample run at ss; 8 to 9 s for a nominal run
    * - read_snm, hold_snm
      - 120, 600
-     - about 1 s
+     - about 1 s (not timed again)
    * - retention
      - 2
-     - 17 s
+     - 17 s (not timed again)
    * - decoder
      - 5
-     - 133 s
+     - 34 to 51 s at the crossings, against 133 s with 256 whole cells as its load
    * - model
      - 5, and 1 under a fault
-     - 2.0 min (ff, blocks and model); 4.0 min at tt with the transistor read
+     - 4.3 min at tt with the transistor read
    * - logic
      - 1, and 1 under a fault
-     - a few seconds
+     - under a second of CPU for the Icarus runs
    * - flow
      - 1
-     - 78 s of wall time on three threads
+     - 78 s of wall time on three threads (not timed again)
+
+The bitline bench is the largest share of CI with its 180 runs. Its time a run grew from
+13 to 16 s to 17 to 26 s with the replica column, the longer 4 ns window that the read
+stability check needs, and the DC sweep of the cell's trip point. The decoder bench now
+loads each word line with the 32 access devices of its row and the macro's 12.1 fF wire
+estimate, with the latches left out since a row reaches them only through the access
+gates, and the replica row with the replica column.
 
 Corner crossings
 ----------------
@@ -109,6 +119,11 @@ column's extraction. The design holds no kit resistor or capacitor (its capacito
 devices), so the crossing of passives against transistors has nothing to cross. hold_snm
 and retention were run at vret = 0.67 V and 0.73 V. vdd does not reach the cell in
 hold_snm, so only its temperature crossings are listed.
+
+The bitline, sense_offset and decoder columns come from the same ``signoff sim`` commands
+as scripts/crossings.sh, run on 2026-12-25 with se from the replica bitline. The read SNM,
+hold SNM and retention columns are from the earlier run with the delay-chain se; the cell
+and the retention path did not change, and these benches were not run again.
 
 .. list-table:: Crossings, nominal devices
    :header-rows: 1
@@ -122,73 +137,85 @@ hold_snm, so only its temperature crossings are listed.
      - retention leakage at 0.67 / 0.73 V (nA a bit)
    * - ff, 1.08 V, 85 C
      - 135
-     - 423
-     - 0.28
+     - 224 (423 before)
+     - 0.26
      - 0
      -
      - 0.66 / 0.70
    * - fs, 1.08 V, 85 C
      - 137 (0.44 before the fix below)
-     - 303
-     - 0.36
+     - 248 (303 before)
+     - 0.32
      - 0
      -
      - 0.22 / 0.23
    * - ss, 1.08 V, 85 C
      - 200
-     - 133
-     - 0.44
+     - 222 (133 before)
+     - 0.40
      - 0
      - 238 / 264
      - 0.008 / 0.008
    * - ss, 1.32 V, 0 C
      - 260
-     - 371
-     - 0.27
+     - 270 (371 before)
+     - 0.24
      - 0
      -
      - 0.0001 / 0.0002
    * - sf, 1.08 V, 85 C
      - 197
-     - 257
-     - 0.35
+     - 203 (257 before)
+     - 0.32
      - 0
      - 266 / 290
      - 0.034 / 0.035
    * - sf, 1.32 V, 0 C
      - 253
-     - 417
-     - 0.22
+     - 252 (417 before)
+     - 0.20
      - 0
      -
      - 0.0004 / 0.0005
    * - ff, 1.32 V, 0 C
      - 186
-     - 534
-     - 0.19
+     - 277 (534 before)
+     - 0.17
      - 0
      - 232 / 259
      - 0.014 / 0.015
    * - fs, 1.32 V, 0 C
      - 195
-     - 495
-     - 0.23
+     - 301 (495 before)
+     - 0.20
      - 0
      - 187 / 215
      - 0.005 / 0.005
+
+With the replica bitline the nominal differential spans 203 to 301 mV over the eight
+crossings, against 133 to 534 mV with the delay pair. The fs, 1.32 V, 0 C crossing lies
+1 mV above the 300 mV top of the project's window, which is there for energy and kickback,
+not for the read. The latch resolves faster than before at every crossing (0.17 to
+0.40 ns against 0.19 to 0.44 ns), because the replayed se edge now comes from the NOR
+stage. The kickback, kick_mv, is 302 to 421 mV, as before. The decoder bench, with its
+word lines loaded by their access gates and the macro's 12.1 fF wire estimate, reads every
+word line right at every crossing, with the replica word line 0.7 to 1.5 ps from the
+selected one, and its word-line delay is 0.19 to 0.44 ns.
 
 The read SNM of 0.44 mV at fs, 1.08 V, 85 C came from the SNM script, not the cell: the
 curves touch near the metastable point there, and the script measured a sliver
 (Design failures). After the fix, 30 samples at fs and ff, 1.08 V, 85 C give
 101 mV (mean - 3 sigma), and the nominal fs cell 137 mV.
 
-Two crossings were then run with mismatch. At ss, 1.08 V, 85 C the bitline bench gives a
-differential of 146 mV mean and 54 mV sigma over 30 samples (77 mV lowest), so mean -
-4.5 sigma is negative and the margin of six offset sigma is not shown there. The delay
-pair tracks the cell too loosely when it is slow and hot. This case stands open in
-signoff/pending (crossing_ss_hot_margin); the five sign-off corners hold.
+Two crossings were then run with mismatch. With the delay-chain se, at ss, 1.08 V, 85 C
+the bitline bench gave a differential of 146 mV mean and 54 mV sigma over 30 samples
+(77 mV lowest), so mean - 4.5 sigma was negative and the margin of six offset sigma was
+not shown there, because the delay pair tracks the cell too loosely when it is slow and
+hot. The replica bitline closed this case (section "Corner crossing ss, 1.08 V, 85 C with
+the replica bitline" below), and it is now a row of the sign-off.
 
-The macro bench ran at both far crossings with every read correct and every cell held:
+With the delay-chain se, the macro bench ran at both far crossings with every read correct
+and every cell held. It was not run at the crossings again with the replica bitline:
 
 .. list-table:: Macro bench at the crossings, extracted column as bit 0
    :header-rows: 1
@@ -360,11 +387,15 @@ retention header, whose n-well sits on vdda. The tt figure is -0.09 nA.
 Bitline bench against the macro
 -------------------------------
 
-At tt the bitline bench gives a bit-0 differential at se of 825 mV and the macro bench
-747 mV. They differ by far more than 5 mV, because the macro's vddp sags by 7.6% in the
-sense window while the bitline bench holds vddp on a source, and the word line and the
-cell's read current follow vddp. The comparison is to be repeated once the droop is within
-its budget.
+With the delay-chain se, at tt the bitline bench gave a bit-0 differential at se of 825 mV
+and the macro bench 747 mV, before the droop was brought within its budget, and later
+504 mV against 489 mV. With se from the replica bitline, ``signoff sim
+signoff/fusret.toml bitline --corner tt --samples 0`` gives 253 mV and ``signoff sim
+signoff/fusret.toml macro --corner tt --at temp=25 --samples 0`` 260 mV (2026-12-25, bit 0
+the drawn column's extraction). They differ by 7 mV, more than 5 mV, because the bitline
+bench holds vddp on a source while the macro's vddp droops by 4.1% in the sense window,
+and the cell, the replica cells and the se stage all run on vddp. The case stays open in
+signoff/pending (recorded_bl_agreement).
 
 Bitline bench loads
 -------------------
@@ -662,11 +693,55 @@ its bitlines sit near 0 V. In the array the periphery rail floats and the bitlin
 at 0.2 to 0.3 V, which lowers the leakage of the access devices. The model is therefore an
 upper estimate of the leakage.
 
-Corner crossing ss, 1.08 V, 85 C after the se move
---------------------------------------------------
+Corner crossing ss, 1.08 V, 85 C with the replica bitline
+----------------------------------------------------------
 
-``signoff sim signoff/fusret.toml bitline --corner ss --at temp=85 --samples 30 -j 3`` of
-2026-12-24, 21:48 UTC, with se one 0.45 um pair after the word line and bit 0 the drawn
-column's extraction, gave a differential at se of 233 mV mean, 56 mV sigma and 163 mV
-lowest. The mean less 4.5 sigma is negative, so the bitline margin is still not shown at
-this crossing, and signoff/pending keeps it open.
+Before the replica bitline, ``signoff sim signoff/fusret.toml bitline --corner ss --at
+temp=85 --samples 30 -j 3`` of 2026-12-24, 21:48 UTC, with se one 0.45 um pair after the
+word line and bit 0 the drawn column's extraction, gave a differential at se of 233 mV
+mean, 56 mV sigma and 163 mV lowest, so the mean less 4.5 sigma was negative.
+
+With se from the replica bitline, ``signoff sim signoff/fusret.toml bitline --corner ss
+--at temp=85 --samples 300 -j 2`` was run on 2026-12-25 from 02:01 to 02:45 UTC (bit 0
+the drawn column's extraction, 44 minutes of wall time on two cores, about 18 s of CPU a
+run). signoff seeds sample n with n, so its first 30 samples are the 30 that CI's rows at
+this crossing run.
+
+.. list-table:: Differential at se, ss, 1.08 V, 85 C, replica bitline
+   :header-rows: 1
+
+   * - samples
+     - mean (mV)
+     - sigma (mV)
+     - lowest (mV)
+     - highest (mV)
+     - mean - 4.5 sigma (mV)
+     - word line to se, mean and sigma (ps)
+     - read stability, lowest (mV)
+   * - 1 to 30
+     - 224.6
+     - 17.9
+     - 186.8
+     - 258.0
+     - 143.9
+     - 242.6, 7.3
+     - 605.9
+   * - 1 to 300
+     - 223.7
+     - 17.7
+     - 174.6
+     - 286.3
+     - 144.0
+     - 242.9, 7.2
+     - 595.3
+
+The word-line-to-se time now spreads with a sigma of 7 ps, against 45 ps with the delay
+pair, because the replica cells and the read cell see the same word-line path. The
+weakest of the 300 samples, 174.6 mV, lies 2.8 sigma below the 300-sample mean. The
+30-sample mean and sigma put the weakest of 300 Gaussian samples near mean - 2.9 sigma,
+172.6 mV, so the tail is no worse than normal and the 30-sample rows' mean - 4.5 sigma,
+143.9 mV, bounds the 300-sample figure of 144.0 mV. The highest sample lies 3.5 sigma above
+the mean: the distribution leans toward large differentials, where it costs only energy.
+Over the largest offset sigma of the sign-off corners, 7.7 mV, the margin at this crossing
+is 143.9 / 7.7 = 18.7 against the goal of 6 (goal bl_margin_ss_hot, which CI computes from
+its own offset figure).

@@ -23,7 +23,7 @@ BITCELL = ROOT / "spice" / "bitcell.sp"
 PERIOD = 2.0
 STEPS = [(word, 1, 0) for word in range(WORDS)] + [(5, 0, 0), (10, 1, 1)]
 
-WIRE_WORD_FF = 7.5
+WIRE_WORD_FF = gen_netlists.WIRE_ROW_FF   # the macro's estimate of a word line's wire
 
 
 def nmos(name, drain, gate, source, width):
@@ -98,9 +98,9 @@ def netlist():
         "* Device sizes",
         "* Predecoder drivers 2 um / 1 um carry four NAND3 inputs and their wire.",
         "* NAND3 stacks 1.2 um keep the pull-down near one 0.4 um device, with en",
-        "* on top because it arrives last. Word-line drivers 3 um / 1 um charge 16",
-        "* access gates and 7.5 fF of wire within about 0.1 ns at ss. Clamps of",
-        "* 0.3 um only hold a word line low against leakage.",
+        "* on top because it arrives last. Word-line drivers 3 um / 1 um charge the",
+        f"* 32 access gates of a row and {WIRE_WORD_FF:g} fF of wire. Clamps of 0.3 um",
+        "* only hold a word line low against leakage.",
         "",
     ]
     lines += predecoder("pl", "a0", "a1")

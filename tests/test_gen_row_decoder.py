@@ -98,7 +98,7 @@ def test_bench_loads_each_word_line_with_its_row_of_access_gates():
         gates = re.findall(rf"^X\S+ \S+ wl{word} \S+ 0 (.*)$", text, re.M)
         assert len(gates) == 32
         assert sorted(set(gates)) == sorted({" ".join(fields[5:]) for fields in access})
-        assert re.search(rf"^cw{word} wl{word} 0 7.5f$", text, re.M)
+        assert re.search(rf"^cw{word} wl{word} 0 {gen_row_decoder.WIRE_WORD_FF}f$", text, re.M)
 
 
 def test_bench_loads_rwl_with_the_replica_column_and_its_wire():
@@ -132,3 +132,10 @@ def test_missing_or_garbled_netlist_fails_the_check(tmp_path, content):
         netlist.write_text(content)
     status = gen_row_decoder.main(["--check", "--netlist", str(netlist), "--bench", str(ROOT / "benches" / "decoder.sp")])
     assert status == 1
+
+
+def test_word_line_wire_is_the_macro_estimate():
+    print("the decoder bench's word-line wire equals the macro netlist's wl0 wire")
+    macro = (ROOT / "spice/fusret.sp").read_text()
+    wire = re.search(r"^Cwire_wl0 wl0 vss (\S+)f$", macro, re.M | re.I)
+    assert wire and float(wire[1]) == gen_row_decoder.WIRE_WORD_FF

@@ -1,6 +1,6 @@
 # fusret
 
-fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the configuration and frame statistics of an image-sensor companion chip through sleep: in retention the array is held on a 0.7 V rail with its periphery switched off, and it wakes to full-speed reads within a bounded time. The cell is a hybrid 6T with thick-oxide sg13_hv_pmos pull-ups and thin-oxide sg13_lv_nmos pull-downs and access devices. Each row holds one word, so there is no column mux. A synthesised SystemVerilog sequencer, fusret_ctrl, runs the power states and the access timing.
+fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the configuration and frame statistics of an image-sensor companion chip through sleep: in retention the array is held on a 0.7 V rail with its periphery switched off, and it wakes to full-speed reads within a bounded time. The cell is a hybrid 6T with thick-oxide sg13_hv_pmos pull-ups and thin-oxide sg13_lv_nmos pull-downs and access devices. Each row holds one word, so there is no column mux. A synthesised SystemVerilog sequencer, fusret_ctrl, runs the power states and the access timing. A read's sense enable comes from a replica bitline: a 17th decoder row selects 11 replica cells, and se fires when their bitline has fallen a PMOS threshold, so the read window follows the cell's own discharge at every corner.
 
 ```
             vdd ──┬──────────────[power_switch]──── vdda (array rail)
@@ -10,13 +10,13 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
  clk ce we ret ─► fusret_ctrl (always on, sg13g2 cells)
  addr din rst_n     │ a[3:0] d[15:0] clk_acc wr  ha_n hr_n hp_n hp2_n iso ready
                     ▼
-              timing ── pre_n wl_en se wr_en ──────────────┐
-                    │                                      │
-              row_decoder ── wl[15:0] ──► 16 x column:     │   bit 0: drawn column,
-                                           16 bitcell      │   simulated from its
-                                           precharge ◄─────┤   extraction; bits 1-15:
-                                           write_driver ◄──┤   schematic load copies
-                                           sense_amp ◄─────┘ ── q ─► fusret_ctrl ─► dout[15:0]
+       rbl ──► timing ── pre_n wl_en se wr_en ─────────────┐
+        ▲           │                                      │
+        │     row_decoder ── wl[15:0] ──► 16 x column:     │   bit 0: drawn column,
+        │           │                      16 bitcell      │   simulated from its
+ replica_column ◄── rwl                    precharge ◄─────┤   extraction; bits 1-15:
+ (11 of 16 cells                           write_driver ◄──┤   schematic load copies
+  on rwl)                                  sense_amp ◄─────┘ ── q ─► fusret_ctrl ─► dout[15:0]
 ```
 
 ## Results
@@ -62,7 +62,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-24 23:22 UTC, whose verdict wa
 
 <!-- results:end -->
 
-The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column: DRC, LVS, its own rule check and read access with its extraction as bit 0. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row. The fusret datasheet gives the results at each corner.
+The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column, the only cell it lists: DRC, LVS, its own rule check and read access with its extraction as bit 0, in a bench that includes the undrawn blocks around the column itself. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row. The fusret datasheet gives the results at each corner.
 
 ## Getting started
 
@@ -88,7 +88,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit a block: bitcell, precharge, write_driver, sense_amp, row_decoder, timing, power_switch, and the hierarchy column, column_load and fusret |
+| spice/ | one subcircuit a block: bitcell, precharge, write_driver, sense_amp, row_decoder (with the replica row), timing, replica_column, power_switch, and the hierarchy column, column_load and fusret |
 | rtl/ | fusret_ctrl.sv, the sequencer |
 | model/ | fusret_model.sv, the real-number model of the array, periphery and rails behind fusret_ctrl |
 | layout/ | column.py, the gdstk script that draws the column |
