@@ -67,7 +67,7 @@ is not used, and 20 ns (50 MHz) is the period at which every figure below was ta
    * - input hold after the sampling edge
      - 1 ns
    * - read access, clock edge to dout
-     - 5 ns at most (3.06 ns worst, below)
+     - 5 ns at most (2.89 ns worst, below)
    * - wake-up, ret falling 1 ns after an edge to the first correct dout
      - 50 ns at most (41.9 ns worst, below)
 
@@ -142,14 +142,17 @@ Results at each corner
 ----------------------
 
 The figures below come from the whole sign-off run ``signoff run signoff/fusret.toml`` of
-2026-12-24 that ended at 23:22 UTC on a fresh clone, made by CI's command, whose verdict
-was SIGNOFF PASS. The macro, retention and model benches
-simulate bit 0 from the drawn column's extraction and every other block as a schematic
-with estimated wire loads. The SNM benches run the bitcell schematic. The corners are tt
-(1.2 V, 25 C), ss and sf (1.08 V, 0 C), ff and fs (1.32 V, 85 C), with vret at 0.70, 0.67
-and 0.73 V respectively. The README's results tables list every row of the same run.
+2026-12-25 that ended at 04:06 UTC on a fresh clone, made by CI's command on the commit
+"Replica-bitline read: word lines on the macro's wire estimate ...", whose verdict was
+SIGNOFF PASS. The column's own run of the same CI, ``signoff run signoff/column.toml``,
+ended at 03:41 UTC with SIGNOFF PASS and read access 2.82 ns (0 C) and 2.90 ns (85 C) at
+ss on the extracted netlists. The macro, bitline and retention benches simulate bit 0 from
+the drawn column's extraction and every other block as a schematic with estimated wire
+loads. The SNM benches run the bitcell schematic. The corners are tt (1.2 V, 25 C), ss and
+sf (1.08 V, 0 C), ff and fs (1.32 V, 85 C), with vret at 0.70, 0.67 and 0.73 V
+respectively. The README's results tables list every row of the same run.
 
-.. list-table:: Whole sign-off run of 2026-12-24, 23:22 UTC
+.. list-table:: Whole sign-off run of 2026-12-25, 04:06 UTC
    :header-rows: 1
 
    * - figure
@@ -160,39 +163,46 @@ and 0.73 V respectively. The README's results tables list every row of the same 
      - fs
      - limit
    * - read access, clock edge to dout (ns)
-     - 1.96
-     - 2.89 (3.06 at 85 C)
-     - 2.36
-     - 1.55
-     - 1.80
+     - 1.82
+     - 2.84 (2.89 at 85 C)
+     - 2.27
+     - 1.35
+     - 1.61
      - 5
    * - wake-up, ret falling to the first correct read (ns)
-     - 40.98
-     - 41.92
-     - 41.39
-     - 40.57
-     - 40.82
+     - 40.84
+     - 41.86
+     - 41.29
+     - 40.37
+     - 40.62
      - 50
    * - active power, 50 MHz, alternating read and write (mW)
-     - 0.189
-     - 0.148
-     - 0.155
-     - 0.252
-     - 0.235
+     - 0.206
+     - 0.161
+     - 0.169
+     - 0.274
+     - 0.255
      - 0.3 at tt
+   * - read energy a cycle (pJ)
+     - 5.02
+     - 3.97 (3.98 at 85 C)
+     - 4.19
+     - 6.66
+     - 6.17
+     -
    * - vddp droop in the sense window (%)
+     - 4.1
      - 4.0
      - 3.9
-     - 3.8
      - 4.3
-     - 4.2
+     - 4.3
      - 5
    * - retention leakage a bit at 0.73 V (nA)
-     - 0.0064 (recorded)
-     - 0.000085 (recorded)
-     - 0.00052 (recorded)
-     - 0.68
-     - 0.23 (recorded)
+     -
+     -
+     -
+     - 0.70
+     -
      - 2 at ff
    * - read SNM at 1.32 V, mean - 3 sigma, worst of 0 and 85 C (mV)
      -
@@ -209,32 +219,46 @@ and 0.73 V respectively. The README's results tables list every row of the same 
      - 159
      - 60
    * - bitline differential at se, mean and sigma of 30 samples (mV)
-     - 510, 34.8
-     - 272, 30.4
-     - 318, 30.0
-     - 755, 33.7
-     - 734, 35.8
-     - 150, 20 (budgets)
+     - 255, 18.1
+     - 233, 20.1 (225, 17.9 at 85 C)
+     - 212, 17.7
+     - 268, 17.1
+     - 294, 18.0
+     - 200 to 300, 30
+   * - word line to se, mean of 30 samples (ns)
+     - 0.148
+     - 0.246 (0.243 at 85 C)
+     - 0.192
+     - 0.105
+     - 0.128
+     -
+   * - read stability, lowest of 30 samples (mV)
+     - 692
+     - 599 (606 at 85 C)
+     - 574
+     - 774
+     - 801
+     - 100
    * - sense amplifier offset sigma, 50 samples (mV)
-     - 5.9
-     - 5.3
-     - 5.5
-     - 7.7
-     - 7.2
+     - 7.3
+     - 6.6
+     - 6.9
+     - 9.4
+     - 8.9
      - 10 (budget)
    * - model read access (ns)
-     - 1.926
-     - 2.836
-     - 2.343
-     - 1.530
-     - 1.763
+     - 1.771
+     - 2.756
+     - 2.235
+     - 1.336
+     - 1.572
      -
    * - model wake-up (ns)
-     - 40.93
-     - 41.84
-     - 41.34
-     - 40.53
-     - 40.76
+     - 40.77
+     - 41.76
+     - 41.24
+     - 40.34
+     - 40.57
      - 50
    * - model retention leakage a bit at the corner's vret (nA)
      - 0.0074
@@ -244,18 +268,81 @@ and 0.73 V respectively. The README's results tables list every row of the same 
      - 0.28
      - 2 at ff
 
-Read access, wake-up, power and droop come from the macro bench, the leakage at ff from
-the retention bench, the SNM from the bitcell schematic, the differential from the bitline
-bench and the offset from the sense_offset bench with the real se driver. The leakage
-marked recorded comes from ``signoff sim signoff/fusret.toml retention --corner
-tt,ss,sf,fs`` of 2026-12-24, 21:48 UTC, with the same netlists. Read SNM is a row at the
-fast-NMOS corners only, where it is worst. The stretch rows are met as well: retention
-leakage 0.68 nA against 1 nA, and hold SNM at 0.6 V 126 mV (fs, 0 C) against 40 mV.
+Read access, wake-up, power, read energy and droop come from the macro bench, the leakage
+at ff from the retention bench, the SNM from the bitcell schematic, the differential, the
+word-line-to-se time and the read stability from the bitline bench, and the offset from
+the sense_offset bench with the real se driver. The read energy is the supply energy of
+one 20 ns cycle averaged over the macro bench's reads. Read stability is the lowest high
+node of the read cell while its word line is up, above the trip point of the inverter it
+drives, taken from a DC run of that inverter at the same corner. Read SNM is a row at the
+fast-NMOS corners only, where it is worst. The stretch rows retention leakage (0.70 nA
+against 1 nA) and hold SNM at 0.6 V (126 mV at fs, 0 C, against 40 mV) are met. The
+stretch budget of 20 mV on the differential's sigma is missed at ss, 0 C by 0.15 mV and
+stands in signoff/pending.
 
 The bitline margin, (mean - 4.5 sigma of the differential at se) over the sense
-amplifier's offset sigma, is 14.5 against a minimum of 6 in the same run: the differential's worst mean is 272 mV
-(ss), its worst sigma 35.8 mV (fs), and the offset sigma 7.7 mV (ff). At the corner
-crossing ss, 1.08 V, 85 C the margin is not shown (see What was not run).
+amplifier's offset sigma, is 12.9 against a minimum of 6 in the same run: the lowest mean
+is 212 mV (sf), the largest sigma 20.1 mV (ss), and the largest offset sigma 9.4 mV (ff).
+At the corner crossing ss, 1.08 V, 85 C the project's own goal gives 15.3 from a mean of
+225 mV and a sigma of 17.9 mV. A recorded 300-sample run at that crossing gives a mean of
+224 mV, a sigma of 17.7 mV and a weakest sample of 175 mV (Recorded runs).
+
+Sense enable from the replica bitline
+-------------------------------------
+
+Beside the macro as it was with the delay-chain se (the README of the clean-clone run of
+2026-12-24, 23:22 UTC, and ``signoff sim`` runs of that tree on 2026-12-24 and 25 for the read
+energy and the word-line-to-se time, nominal devices), the replica bitline gives:
+
+.. list-table:: Delay-chain se against replica-bitline se
+   :header-rows: 1
+
+   * - corner
+     - differential at se, mean of 30 samples (mV)
+     - word line to se (ns)
+     - read energy a cycle (pJ)
+     - read access (ns)
+   * - tt
+     - 510 / 255
+     - 0.277 / 0.148
+     - 4.65 / 5.02
+     - 1.96 / 1.82
+   * - ss, 0 C
+     - 272 / 233
+     - 0.278 / 0.246
+     - 3.66 / 3.97
+     - 2.89 / 2.84
+   * - ss, 85 C
+     - 233 / 225
+     - 0.178 to 0.350 / 0.243
+     - not run / 3.98
+     - 3.06 / 2.89
+   * - sf
+     - 318 / 212
+     - 0.274 / 0.192
+     - 3.85 / 4.19
+     - 2.36 / 2.27
+   * - ff
+     - 755 / 268
+     - 0.286 / 0.105
+     - 6.14 / 6.66
+     - 1.55 / 1.35
+   * - fs
+     - 734 / 294
+     - 0.304 / 0.128
+     - 5.72 / 6.17
+     - 1.80 / 1.61
+
+The word-line-to-se times of the delay chain are single nominal runs (at ss, 85 C the
+range of its 30 samples); those of the replica are means of 30 samples, whose sigma is 3 to
+7 ps. The differential now lies within 212 to 294 mV at every corner, so the fast corners
+develop 35 to 40% of the differential they did at se, and every read is 0.05 to 0.2 ns faster. The
+read energy rose by 8 to 9% at every corner: the word line falls 0.51 ns after se at tt,
+and in that time the low bitline falls on to near 0 V, as it did before, while the replica
+bitline, its row and the se stage are new loads (Design failures, "Read energy that did
+not fall"). The sense amplifier's offset sigma rose from 5.3 to 7.7 mV to 6.6 to 9.4 mV
+with the replayed se edge of the NOR stage; its cause was not traced, and the margin above
+holds it.
 
 Real-number model
 -----------------
@@ -349,8 +436,9 @@ is not moved much by it.
 
 The model's leakage follows one exponential in temperature, fitted to its own block runs
 at the corner and 30 C from it toward the middle of the range. At ff the transistor
-retention bench lies 5% below the model at 85 C and 23% and 31% below it at 55 C and
-25 C (see the plot below), so a model figure is an upper estimate of the leakage.
+retention bench lies 3% below the model at 85 C and 22% and 31% below it at 55 C and
+25 C (``make plots`` of 2026-12-25, see the plot below), so a model figure is an upper
+estimate of the leakage.
 
 Sequencer and its stock flow
 ----------------------------
@@ -396,9 +484,11 @@ made the plots here.
 
 .. figure:: plots/read_ss.png
 
-   A read of word 0xA at ss, 1.08 V, 0 C from the macro bench of the sign-off run of
-   22:32 UTC, bit 0 the drawn column's extraction. ``make plots`` makes it again from
-   ``signoff sim signoff/fusret.toml macro --corner ss --at temp=0``.
+   A read of word 0xA at ss, 1.08 V, 0 C from ``make plots`` of 2026-12-25, 04:24 UTC,
+   which ran ``signoff sim signoff/fusret.toml macro --corner ss --at temp=0``, bit 0 the
+   drawn column's extraction, se from the replica bitline. The word line falls about
+   0.7 ns after se, by which time blb is near 0 V, and the latch's kickback dips bl when
+   se rises. The bench's 1 ns step limit rounds the edges.
 
 .. figure:: plots/wake_ss.png
 
@@ -409,19 +499,23 @@ made the plots here.
 .. figure:: plots/retention_leakage.png
 
    Retention leakage a bit against temperature at the ff corner, from the model (lines,
-   the model bench at ff in the sign-off run of 22:32 UTC) and from the transistor
-   retention bench (points, ``signoff sim signoff/fusret.toml retention --corner ff --at
-   temp=25,55,85 --at vret=0.67,0.7,0.73`` of 21:15 UTC, bit 0 the drawn column's
-   extraction).
+   the model bench at ff of the same ``make plots``) and from the transistor retention
+   bench (points, ``signoff sim signoff/fusret.toml retention --corner ff --at
+   temp=25,55,85 --at vret=0.67,0.7,0.73`` of the same ``make plots``, bit 0 the drawn
+   column's extraction).
 
 .. figure:: plots/butterfly_read_ff_85c.png
 
    Read butterfly of the nominal cell at ff, 1.32 V, 85 C, the worst read SNM corner
-   (bitcell schematic).
+   (bitcell schematic, the same ``make plots``).
 
 .. figure:: plots/column_layout.png
 
-   The drawn column: 16 mirrored cells, precharge, write driver and sense amplifier.
+   The drawn column (build/layout/column.gds from layout/column.py, drawn by
+   scripts/plot_layout.py), turned to read along the page: 16 mirrored cells, write
+   driver and precharge, and the sense amplifier. Inset (a) shows rows 8 and 9 about their
+   shared edge, inset (b) the sense amplifier's input pair in ABBA units with a dummy at
+   each end.
 
 What was not run
 ----------------

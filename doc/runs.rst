@@ -197,7 +197,10 @@ crossings, against 133 to 534 mV with the delay pair. The fs, 1.32 V, 0 C crossi
 1 mV above the 300 mV top of the project's window, which is there for energy and kickback,
 not for the read. The latch resolves faster than before at every crossing (0.17 to
 0.40 ns against 0.19 to 0.44 ns), because the replayed se edge now comes from the NOR
-stage. The kickback, kick_mv, is 302 to 421 mV, as before. The decoder bench, with its
+stage. The kickback, kick_mv, is 302 to 421 mV, against 300 to 420 mV with the delay-chain se:
+it is the gate charge of the latch's input pair, which the replica does not change. The
+read cell keeps its data through it (row read_stability, 595 mV or more over 300
+samples at ss, 1.08 V, 85 C), and the margin goals are met, so it was not reduced. The decoder bench, with its
 word lines loaded by their access gates and the macro's 12.1 fF wire estimate, reads every
 word line right at every crossing, with the replica word line 0.7 to 1.5 ps from the
 selected one, and its word-line delay is 0.19 to 0.44 ns.
@@ -630,19 +633,19 @@ design fault was seen. The supply order of the datasheet stands as written.
 Model against the transistors at every corner
 ---------------------------------------------
 
-The model bench ran at every corner in the clean-clone CI run of 2026-12-24 that ended at
-22:32 UTC (``signoff run signoff/fusret.toml``, on the commit "Macro decks start from a
-solved long-sleep state ..."). Its figures are set here beside those of the transistor
-benches of the same run. The model's read access and wake-up come from its Icarus
-simulation with the parameters characterised at that corner. The macro's figures are the
-worst of all 16 bits and both reads, with bit 0 the drawn column's extraction. The
-transistor leakage at the four corners other than ff comes from ``signoff sim
-signoff/fusret.toml retention --corner tt,ss,sf,fs -j 4`` of the same day at 21:48 UTC,
-because the sign-off run times that row at ff only. The retention bench holds vret at
-0.73 V at every corner, so the model's figure is read at 0.73 V from its own leakage
-sweep.
+The model bench ran at every corner in the clean-clone CI run of 2026-12-25 whose
+``signoff run signoff/fusret.toml`` ended at 04:06 UTC, with se from the replica bitline.
+Its figures are set here beside those of the transistor benches of the same run. The
+model's read access and wake-up come from its Icarus simulation with the parameters
+characterised at that corner. The macro's figures are the worst of all 16 bits and both
+reads, with bit 0 the drawn column's extraction. The sign-off run times the transistor
+leakage at ff only; at the other four corners the transistor figure is from ``signoff sim
+signoff/fusret.toml retention --corner tt,ss,sf,fs -j 4`` of 2026-12-24, 21:48 UTC, made
+before the replica column, which sits on the periphery rail and is off in retention. The
+retention bench holds vret at 0.73 V at every corner, so the model's figure is read at
+0.73 V from its own leakage sweep.
 
-.. list-table:: Model and transistors, CI run of 22:32 UTC and retention runs of 21:48 UTC
+.. list-table:: Model and transistors, CI run of 2026-12-25, 04:06 UTC
    :header-rows: 1
 
    * - corner
@@ -651,47 +654,50 @@ sweep.
      - leakage a bit at 0.73 V, model / retention bench (nA)
      - bit-0 differential at se, model / macro (mV)
    * - tt, 1.2 V, 25 C
-     - 1.926 / 1.960
-     - 40.93 / 40.98
-     - 0.0077 / 0.0064
-     - 576 / 489
+     - 1.771 / 1.816
+     - 40.77 / 40.84
+     - 0.0077 / 0.0064 (2026-12-24)
+     - 315 / 260
    * - ss, 1.08 V, 0 C
-     - 2.836 / 2.892
-     - 41.84 / 41.92
-     - 0.00015 / 0.000085
-     - 304 / 240
+     - 2.756 / 2.838
+     - 41.76 / 41.86
+     - 0.00015 / 0.000085 (2026-12-24)
+     - 279 / 237
    * - sf, 1.08 V, 0 C
-     - 2.343 / 2.355
-     - 41.34 / 41.39
-     - 0.00057 / 0.00052
-     - 350 / 293
+     - 2.235 / 2.267
+     - 41.24 / 41.29
+     - 0.00057 / 0.00052 (2026-12-24)
+     - 253 / 215
    * - ff, 1.32 V, 85 C
-     - 1.530 / 1.552
-     - 40.53 / 40.57
-     - 0.718 / 0.682
-     - 863 / 750
+     - 1.336 / 1.354
+     - 40.34 / 40.37
+     - 0.718 / 0.696
+     - 347 / 271
    * - fs, 1.32 V, 85 C
-     - 1.763 / 1.805
-     - 40.76 / 40.82
-     - 0.277 / 0.229
-     - 849 / 733
+     - 1.572 / 1.607
+     - 40.57 / 40.62
+     - 0.277 / 0.229 (2026-12-24)
+     - 385 / 300
 
-The model's read access lies 0.5% to 2.3% below the macro's at every corner, and 1.8% at
-tt, where the row model_agreement compares it with its own transistor read (1.960 ns).
-Its wake-up follows, because the wake is two clock periods less 1 ns plus one access once
-the periphery rail has settled (8 to 11 ns after the wake edge in the model). Its
-differential is 13% to 27% above the macro's, because it takes the cell's read current at
+The model's read access lies 1.3% to 2.9% below the macro's at every corner, and 2.6% at
+tt, where the row model_agreement compares it with its own transistor read (1.819 ns).
+Its se follows the replica bitline's equation, and at tt it puts se 1.030 ns after
+clk_acc, as its read-path deck measures. Its wake-up follows, because the wake is two
+clock periods less 1 ns plus one access once the periphery rail has settled. Its
+differential is 17% to 28% above the macro's, because it takes the cell's read current at
 full bitline and full word line over the whole time from the word line's half swing to
-se, whereas the current falls as the bitline drops, and the macro's vddp droops by about
-4%. The latch delay depends on the differential only through its logarithm, with a time
-constant near 10 ps, so the error in access time stays small.
+se, whereas the word line is still rising then and the current falls as the bitline
+drops, and the macro's vddp droops by about 4%. The latch delay depends on the
+differential only through its logarithm, so the error in access time stays small.
 
-The model's leakage is 5% above the transistors at ff, 21% above at fs and tt, and 80%
-above at ss, where both are four orders of magnitude below the limit. The model's leakage
-deck builds one column from its leaves with the unpowered periphery rail held at 0 V, so
-its bitlines sit near 0 V. In the array the periphery rail floats and the bitlines settle
-at 0.2 to 0.3 V, which lowers the leakage of the access devices. The model is therefore an
-upper estimate of the leakage.
+The leakage columns at tt, ss, sf and fs compare the model of the 2026-12-24 run (which
+had the same cell and leakage deck) with the transistor runs of that day. The model's
+leakage is 3% above the transistors at ff, 21% above at fs and tt, and 80% above at ss,
+where both are four orders of magnitude below the limit. The model's leakage deck builds
+one column from its leaves with the unpowered periphery rail held at 0 V, so its bitlines
+sit near 0 V. In the array the periphery rail floats and the bitlines settle at 0.2 to
+0.3 V, which lowers the leakage of the access devices. The model is therefore an upper
+estimate of the leakage.
 
 Corner crossing ss, 1.08 V, 85 C with the replica bitline
 ----------------------------------------------------------

@@ -22,45 +22,52 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/column.toml` of 2026-12-24 23:01 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/column.toml` of 2026-12-25 03:41 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| clock edge to latched output data, slow corner, 1.08 V, drawn column extracted inside the macro | at most 5 | 3.0589 | ns | ss temp=85 | 2.8853 | 3.0589 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| clock edge to latched output data, slow corner, 1.08 V, drawn column extracted inside the macro | at most 5 | 2.9003 | ns | ss temp=85 | 2.8197 | 2.9003 | met | extracted column as bit 0, other blocks schematic |
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
 
-From `signoff run signoff/fusret.toml` of 2026-12-24 23:22 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/fusret.toml` of 2026-12-25 04:06 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | bits read wrong by the whole macro (write, read, retention, wake-up, read-back), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column as bit 0, other blocks schematic |
 | bits read wrong by the whole macro (write, read, retention, wake-up, read-back), every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| clock edge to latched output data, slow corner, 1.08 V, 0 C, with the column extracted | at most 5 | 2.8917 | ns | ss | 2.8917 | 2.8917 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| clock edge to latched output data, slow corner, 1.08 V, 85 C, with the column extracted | at most 5 | 3.0602 | ns | ss temp=85 | 3.0602 | 3.0602 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| retention exit command to the first correct read, stored pattern intact, every corner | at most 50 | 41.922 | ns | ss | 40.571 | 41.922 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| typical, 1.2 V, 50 MHz, alternating read and write | at most 0.3 | 0.18905 | mW | tt | 0.18905 | 0.18905 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| clock edge to latched output data, slow corner, 1.08 V, 0 C, with the column extracted | at most 5 | 2.8379 | ns | ss | 2.8379 | 2.8379 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| clock edge to latched output data, slow corner, 1.08 V, 85 C, with the column extracted | at most 5 | 2.8932 | ns | ss temp=85 | 2.8932 | 2.8932 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| retention exit command to the first correct read, stored pattern intact, every corner | at most 50 | 41.861 | ns | ss | 40.373 | 41.861 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| typical, 1.2 V, 50 MHz, alternating read and write | at most 0.3 | 0.20589 | mW | tt | 0.20589 | 0.20589 | met on the schematic | extracted column as bit 0, other blocks schematic |
 | read SNM at 1.32 V, fast corners, mean - 3 sigma under mismatch | at least 80 | 106.79 | mV | ff temp=85, 3sigma of 30 samples | 106.79 | 213.58 | met on the schematic | schematic |
 | hold SNM on the retention rail at 0.67 V, every corner, mean - 3 sigma under mismatch | at least 60 | 158.66 | mV | fs temp=0 vret=0.67, 3sigma of 30 samples | 158.66 | 277.58 | met on the schematic | schematic |
-| array-rail current / 256 in retention at 0.73 V, fast corner, 85 C, worst stored pattern | at most 2 | 0.68199 | nA | ff vret=0.73 | 0.68199 | 0.68199 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| real-number model read access against the transistors, typical corner | at most 15 | 1.7577 | % | tt | 1.7577 | 1.7577 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
-| bitline differential at sense enable, mean under mismatch (budget 150 mV; binding through bl_margin) | at least 150 | 272.44 | mV | ss, mean of 30 samples | 272.44 | 754.97 | met on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
-| bitline differential at sense enable, sigma under mismatch (budget 20 mV; binding through bl_margin) | at most 20 | 35.846 | mV | fs, sigma of 30 samples | 30.026 | 35.846 | missed on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
-| sense amplifier offset sigma (budget 10 mV; binding through bl_margin) | at most 10 | 7.6691 | mV | ff, sigma of 50 samples | 5.3301 | 7.6691 | met on the schematic (stretch) | schematic |
+| array-rail current / 256 in retention at 0.73 V, fast corner, 85 C, worst stored pattern | at most 2 | 0.69598 | nA | ff vret=0.73 | 0.69598 | 0.69598 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| real-number model read access against the transistors, typical corner | at most 15 | 2.634 | % | tt | 2.634 | 2.634 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
+| bitline differential at sense enable, mean under mismatch (budget 150 mV; binding through bl_margin) | at least 150 | 212 | mV | sf, mean of 30 samples | 212 | 293.78 | met on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
+| bitline differential at sense enable, sigma under mismatch (budget 20 mV; binding through bl_margin) | at most 20 | 20.148 | mV | ss, sigma of 30 samples | 17.138 | 20.148 | missed on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
+| sense amplifier offset sigma (budget 10 mV; binding through bl_margin) | at most 10 | 9.4118 | mV | ff, sigma of 50 samples | 6.5682 | 9.4118 | met on the schematic (stretch) | schematic |
 | self-checking bench of the sequencer around the real-number model | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL and model in Icarus |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL and model in Icarus |
 | routing violations of the sequencer in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | routed sequencer from the stock flow |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.4 | ns | tt | 0.4 | 0.4 | met | routed sequencer from the stock flow |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.241 | ns | tt | 0.241 | 0.241 | met | routed sequencer from the stock flow |
-| stretch: retention leakage per bit at 0.73 V, fast corner, 85 C | at most 1 | 0.68199 | nA | ff vret=0.73 | 0.68199 | 0.68199 | met on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
+| stretch: retention leakage per bit at 0.73 V, fast corner, 85 C | at most 1 | 0.69598 | nA | ff vret=0.73 | 0.69598 | 0.69598 | met on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
 | stretch: hold SNM at 0.6 V, every corner, mean - 3 sigma under mismatch | at least 40 | 125.77 | mV | fs temp=0 vret=0.6, 3sigma of 30 samples | 125.77 | 246.01 | met on the schematic (stretch) | schematic |
 | word lines wrong over all 16 addresses, with wl_en low and with iso high, every corner | at most 0 | 0 | word lines | tt | 0 | 0 | met on the schematic | schematic |
-| lowest vddp from wl_en rising to q valid, below vdd, every read, every corner | at most 5 | 4.2749 | % | ff | 3.8122 | 4.2749 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.027245 | mV | ff | 0.0030161 | 0.027245 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| lowest vddp from wl_en rising to q valid, below vdd, every read, every corner | at most 5 | 4.3318 | % | ff | 3.8967 | 4.3318 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.028192 | mV | ff | 0.0030447 | 0.028192 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| bitline differential at sense enable from the replica bitline, mean of 30 samples, every corner | at least 200, at most 300 | 293.78 | mV | fs, mean of 30 samples | 212 | 293.78 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| bitline differential at sense enable from the replica bitline, sigma of 30 samples, every corner | at most 30 | 20.148 | mV | ss, sigma of 30 samples | 17.138 | 20.148 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| bitline differential at sense enable, mean of 30 samples, ss, 1.08 V, 85 C | at least 200, at most 300 | 224.64 | mV | ss temp=85, mean of 30 samples | 224.64 | 224.64 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| bitline differential at sense enable, sigma of 30 samples, ss, 1.08 V, 85 C | at most 30 | 17.937 | mV | ss temp=85, sigma of 30 samples | 17.937 | 17.937 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| lowest high node of the read cell while its word line is up, above the opposite inverter's trip point, every sample, every corner | at least 100 | 574.26 | mV | sf sample 18 | 574.26 | 863.87 | met on the schematic | extracted column as bit 0, other blocks schematic |
 | retention leakage a bit from the model, fast corner, 85 C, 0.73 V | at most 2 | 0.71785 | nA | ff | 0.71785 | 0.71785 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
-| wake-up from the model, ret falling 1 ns after an edge, every corner | at most 50 | 41.836 | ns | ss | 40.53 | 41.836 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
+| wake-up from the model, ret falling 1 ns after an edge, every corner | at most 50 | 41.756 | ns | ss | 40.336 | 41.756 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
 
 <!-- results:end -->
+
+The goals of the same fusret run, computed by signoff from its rows: bl_margin 12.9 over the five corners and bl_margin_ss_hot 15.3 at ss, 1.08 V, 85 C, each at least 6. The clean-clone CI run that made both tables took 1,900 s on this eight-core machine, with two other simulations running during its first 15 minutes.
 
 The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column, the only cell it lists: DRC, LVS, its own rule check and read access with its extraction as bit 0, in a bench that includes the undrawn blocks around the column itself. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row. The fusret datasheet gives the results at each corner.
 
