@@ -11,13 +11,13 @@ import argparse
 import sys
 from pathlib import Path
 
+import gen_benches
 import gen_netlists
 
 WORDS = 16
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "row_decoder.sp"
 BENCH = ROOT / "benches" / "decoder.sp"
-BITCELL = ROOT / "spice" / "bitcell.sp"
 
 # bench sequence: 16 addresses, then wl_en held low, then iso high
 PERIOD = 2.0
@@ -138,21 +138,11 @@ def waveform(events):
     return " ".join(points)
 
 
-def access_devices():
-    """The bitcell's two access devices, read from its schematic so the load tracks its size."""
-    lines = [line.split() for line in BITCELL.read_text().splitlines()]
-    devices = [fields for fields in lines if fields and fields[0].upper().startswith("X")
-               and len(fields) > 2 and fields[2] == "wl"]
-    if len(devices) != 2:
-        raise ValueError(f"{BITCELL}: expected two devices gated by wl, found {len(devices)}")
-    return devices
-
-
 def word_line_load(word):
     """Access devices of one row of 16 cells holding 1, bitlines at the precharge level."""
     lines = [f"cw{word} wl{word} 0 {WIRE_WORD_FF}f"]
     for bit in range(WORDS):
-        for fields in access_devices():
+        for fields in gen_benches.access_devices():
             storage = "vdda" if fields[3] == "q" else "0"
             lines.append(" ".join([f"{fields[0]}_{word}_{bit}", fields[1], f"wl{word}", storage, "0"] + fields[5:]))
     return lines

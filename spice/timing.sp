@@ -47,7 +47,9 @@ Xd1 start tap1 vddp vss timing_pair
 * word-line pulse, four pairs
 * Sets the end of a write's word line and the precharge release, which a
 * write at ss, 0 C needs to flip the cell through the weak hv pull-up.
-* Reads end earlier, at se.
+* Reads end earlier, at se. The first pair keeps the 0.45 um it had when it
+* placed se, so the write pulse and the precharge release stay as long as
+* the writes that the macro bench checks at every corner.
 Xd3 tap1 tap2 vddp vss timing_pair l=0.45u
 Xd5 tap2 d5 vddp vss timing_pair
 Xd6 d5 d6 vddp vss timing_pair

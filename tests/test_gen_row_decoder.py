@@ -92,7 +92,7 @@ def test_bench_sequence_drives_every_address():
 
 def test_bench_loads_each_word_line_with_its_row_of_access_gates():
     text = gen_row_decoder.bench()
-    access = gen_row_decoder.access_devices()
+    access = gen_row_decoder.gen_benches.access_devices()
     assert not re.search(r"^x\S+ .* bitcell$", text, re.M | re.I)
     for word in range(16):
         gates = re.findall(rf"^X\S+ \S+ wl{word} \S+ 0 (.*)$", text, re.M)
