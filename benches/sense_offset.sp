@@ -35,11 +35,11 @@ xreplica rwl rbl pre_n vddp 0 replica_column
 cwrwl rwl 0 12.1f
 cwrbl rbl 0 15.5f
 
-* estimated wire on the row-wide controls
-cwse se 0 7.5f
-cwpre pre_n 0 7.5f
-cwwl wl_en 0 7.5f
-cwwr wr_en 0 7.5f
+* wire estimates of the macro netlist on the row-wide controls
+cwse se 0 12.1f
+cwpre pre_n 0 12.1f
+cwwl wl_en 0 3.0f
+cwwr wr_en 0 12.1f
 
 .else
 

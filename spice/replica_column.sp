@@ -21,10 +21,11 @@ Xax_qb vddp rwl  vddp vss  sg13_lv_nmos w=0.20u l=0.13u ng=1 as=0.038p ad=0.038p
 * selected cells, k = 11
 * se fires once rbl has fallen a PMOS threshold below vddp, and the read
 * bitline moves further during the se stage's own rise, which does not
-* track the cell. Eleven cells trip se 0.10 ns (ff) to 0.24 ns (ss) after
-* the word line, for a 219 to 263 mV differential over the corners at
-* nominal; eight cells gave 256 to 348 mV and twelve 196 to 273 mV. The
-* replica's own current spread falls by the square root of k.
+* track the cell. Eleven cells trip se 0.10 ns (ff) to 0.25 ns (ss) after
+* the word line, for a mean differential of 212 to 294 mV over the five
+* corners (30 samples each); at nominal, eight cells gave 256 to 348 mV
+* and twelve 196 to 273 mV. The replica's own current spread falls by the
+* square root of k.
 Xsel0 rbl rwl vddp vss replica_cell
 Xsel1 rbl rwl vddp vss replica_cell
 Xsel2 rbl rwl vddp vss replica_cell

@@ -56,7 +56,7 @@ Xd6 d5 d6 vddp vss timing_pair
 Xd7 d6 tap3 vddp vss timing_pair
 Xend tap3 tap3_b vddp vss timing_inv wn=0.6u wp=1.2u
 
-* precharge release: 16 precharge units, the replica's and 7.5 fF of wire
+* precharge release: 16 precharge units, the replica's and 12 fF of wire
 Xpre1 start tap3_b pre_b vddp vss timing_nand2 wn=1.2u wp=1.2u
 Xpre2 pre_b pre_n vddp vss timing_inv wn=2u wp=6u
 
