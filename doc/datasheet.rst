@@ -142,17 +142,17 @@ Results at each corner
 ----------------------
 
 The figures below come from the whole sign-off run ``signoff run signoff/fusret.toml`` of
-2026-12-25 that ended at 04:06 UTC on a fresh clone, made by CI's command on the commit
-"Replica-bitline read: word lines on the macro's wire estimate ...", whose verdict was
+2026-12-25 that ended at 05:04 UTC on a fresh clone, made by CI's command on the commit
+"sense_offset bench: the macro's wire estimates ...", whose verdict was
 SIGNOFF PASS. The column's own run of the same CI, ``signoff run signoff/column.toml``,
-ended at 03:41 UTC with SIGNOFF PASS and read access 2.82 ns (0 C) and 2.90 ns (85 C) at
+ended at 04:43 UTC with SIGNOFF PASS and read access 2.82 ns (0 C) and 2.90 ns (85 C) at
 ss on the extracted netlists. The macro, bitline and retention benches simulate bit 0 from
 the drawn column's extraction and every other block as a schematic with estimated wire
 loads. The SNM benches run the bitcell schematic. The corners are tt (1.2 V, 25 C), ss and
 sf (1.08 V, 0 C), ff and fs (1.32 V, 85 C), with vret at 0.70, 0.67 and 0.73 V
 respectively. The README's results tables list every row of the same run.
 
-.. list-table:: Whole sign-off run of 2026-12-25, 04:06 UTC
+.. list-table:: Whole sign-off run of 2026-12-25, 05:04 UTC
    :header-rows: 1
 
    * - figure
@@ -242,8 +242,8 @@ respectively. The README's results tables list every row of the same run.
    * - sense amplifier offset sigma, 50 samples (mV)
      - 7.3
      - 6.6
-     - 6.9
-     - 9.4
+     - 6.8
+     - 9.5
      - 8.9
      - 10 (budget)
    * - model read access (ns)
@@ -281,9 +281,9 @@ stretch budget of 20 mV on the differential's sigma is missed at ss, 0 C by 0.15
 stands in signoff/pending.
 
 The bitline margin, (mean - 4.5 sigma of the differential at se) over the sense
-amplifier's offset sigma, is 12.9 against a minimum of 6 in the same run: the lowest mean
-is 212 mV (sf), the largest sigma 20.1 mV (ss), and the largest offset sigma 9.4 mV (ff).
-At the corner crossing ss, 1.08 V, 85 C the project's own goal gives 15.3 from a mean of
+amplifier's offset sigma, is 12.7 against a minimum of 6 in the same run: the lowest mean
+is 212 mV (sf), the largest sigma 20.1 mV (ss), and the largest offset sigma 9.5 mV (ff).
+At the corner crossing ss, 1.08 V, 85 C the project's own goal gives 15.1 from a mean of
 225 mV and a sigma of 17.9 mV. A recorded 300-sample run at that crossing gives a mean of
 224 mV, a sigma of 17.7 mV and a weakest sample of 175 mV (Recorded runs).
 
@@ -340,7 +340,7 @@ develop 35 to 40% of the differential they did at se, and every read is 0.05 to 
 read energy rose by 8 to 9% at every corner: the word line falls 0.51 ns after se at tt,
 and in that time the low bitline falls on to near 0 V, as it did before, while the replica
 bitline, its row and the se stage are new loads (Design failures, "Read energy that did
-not fall"). The sense amplifier's offset sigma rose from 5.3 to 7.7 mV to 6.6 to 9.4 mV
+not fall"). The sense amplifier's offset sigma rose from 5.3 to 7.7 mV to 6.6 to 9.5 mV
 with the replayed se edge of the NOR stage; its cause was not traced, and the margin above
 holds it.
 

@@ -377,3 +377,13 @@ they were not kept. The energy falls only when the word line is cut off within a
 0.1 ns of se, which needs a path from se to the drivers shorter than the enable chain.
 That is not built and stands open in signoff/pending (read_energy_after_se); active power
 stays within its limit.
+
+Offset bench on old wire estimates
+----------------------------------
+
+The sense_offset bench still loaded se, pre_n and wr_en with 7.5 fF and wl_en with 7.5 fF,
+the estimates from before the row wires were taken from the drawn pitch, while the macro
+netlist carries 12.1 fF and 3.0 fF. Its replayed se edge therefore came from a lighter
+se than the macro's. The bench now uses the macro's estimates. At ff the offset sigma over
+50 samples moved from 9.41 to 9.53 mV (``signoff sim signoff/fusret.toml sense_offset
+--corner ff,fs --samples 50`` of 2026-12-25), within its 10 mV budget.

@@ -634,7 +634,7 @@ Model against the transistors at every corner
 ---------------------------------------------
 
 The model bench ran at every corner in the clean-clone CI run of 2026-12-25 whose
-``signoff run signoff/fusret.toml`` ended at 04:06 UTC, with se from the replica bitline.
+``signoff run signoff/fusret.toml`` ended at 05:04 UTC, with se from the replica bitline.
 Its figures are set here beside those of the transistor benches of the same run. The
 model's read access and wake-up come from its Icarus simulation with the parameters
 characterised at that corner. The macro's figures are the worst of all 16 bits and both
@@ -645,7 +645,7 @@ before the replica column, which sits on the periphery rail and is off in retent
 retention bench holds vret at 0.73 V at every corner, so the model's figure is read at
 0.73 V from its own leakage sweep.
 
-.. list-table:: Model and transistors, CI run of 2026-12-25, 04:06 UTC
+.. list-table:: Model and transistors, CI run of 2026-12-25, 05:04 UTC
    :header-rows: 1
 
    * - corner
@@ -748,6 +748,6 @@ weakest of the 300 samples, 174.6 mV, lies 2.8 sigma below the 300-sample mean. 
 172.6 mV, so the tail is no worse than normal and the 30-sample rows' mean - 4.5 sigma,
 143.9 mV, bounds the 300-sample figure of 144.0 mV. The highest sample lies 3.5 sigma above
 the mean: the distribution leans toward large differentials, where it costs only energy.
-Over the largest offset sigma of the sign-off corners, 7.7 mV, the margin at this crossing
-is 143.9 / 7.7 = 18.7 against the goal of 6 (goal bl_margin_ss_hot, which CI computes from
-its own offset figure).
+Over the largest offset sigma of the sign-off corners, 9.5 mV in the CI run of 05:04 UTC,
+the margin at this crossing is 143.9 / 9.53 = 15.1 against the goal of 6 (goal
+bl_margin_ss_hot, which CI computes from its own offset figure).

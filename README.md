@@ -22,7 +22,7 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/column.toml` of 2026-12-25 03:41 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/column.toml` of 2026-12-25 04:43 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ From `signoff run signoff/column.toml` of 2026-12-25 03:41 UTC, whose verdict wa
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
 
-From `signoff run signoff/fusret.toml` of 2026-12-25 04:06 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/fusret.toml` of 2026-12-25 05:04 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-25 04:06 UTC, whose verdict wa
 | real-number model read access against the transistors, typical corner | at most 15 | 2.634 | % | tt | 2.634 | 2.634 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
 | bitline differential at sense enable, mean under mismatch (budget 150 mV; binding through bl_margin) | at least 150 | 212 | mV | sf, mean of 30 samples | 212 | 293.78 | met on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
 | bitline differential at sense enable, sigma under mismatch (budget 20 mV; binding through bl_margin) | at most 20 | 20.148 | mV | ss, sigma of 30 samples | 17.138 | 20.148 | missed on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
-| sense amplifier offset sigma (budget 10 mV; binding through bl_margin) | at most 10 | 9.4118 | mV | ff, sigma of 50 samples | 6.5682 | 9.4118 | met on the schematic (stretch) | schematic |
+| sense amplifier offset sigma (budget 10 mV; binding through bl_margin) | at most 10 | 9.5277 | mV | ff, sigma of 50 samples | 6.5682 | 9.5277 | met on the schematic (stretch) | schematic |
 | self-checking bench of the sequencer around the real-number model | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL and model in Icarus |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL and model in Icarus |
 | routing violations of the sequencer in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | routed sequencer from the stock flow |
@@ -67,7 +67,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-25 04:06 UTC, whose verdict wa
 
 <!-- results:end -->
 
-The goals of the same fusret run, computed by signoff from its rows: bl_margin 12.9 over the five corners and bl_margin_ss_hot 15.3 at ss, 1.08 V, 85 C, each at least 6. The clean-clone CI run that made both tables took 1,900 s on this eight-core machine, with two other simulations running during its first 15 minutes.
+The goals of the same fusret run, computed by signoff from its rows: bl_margin 12.7 over the five corners and bl_margin_ss_hot 15.1 at ss, 1.08 V, 85 C, each at least 6. The clean-clone CI run that made both tables took 1,656 s on this eight-core machine with nothing else running.
 
 The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column, the only cell it lists: DRC, LVS, its own rule check and read access with its extraction as bit 0, in a bench that includes the undrawn blocks around the column itself. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row. The fusret datasheet gives the results at each corner.
 
