@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/fusret.toml
-COLUMN_CONFIG := signoff/column.toml
 
 .PHONY: all setup netlists benches tables plots crossings test unit signoff macro logic flow clean
 
@@ -56,11 +55,10 @@ crossings: setup all layout
 unit: all
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off runs of both configurations, then the open items
+# Whole sign-off runs of every configuration side by side, then the open items
+# JOBS sets the cores they share (default: all).
 signoff: all
-	status=0; \
-	signoff run $(COLUMN_CONFIG) || status=1; \
-	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	status=0; bash scripts/signoff_all.sh || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Everything CI runs

@@ -8,6 +8,14 @@ sense amplifier offset, binary search with the real se driver
 * circuit of the run, 0 for the recorded access and 1 for the search
 .param replay = 0
 
+* rbl's wire, where the replica column is simulated from its schematic; a drawn
+* replica column's extraction holds it
+.param rbl_wire = 0
+
+* factor on the replayed se edge's rise from 10% to 90%, 1 for the edge as recorded
+.param edge_stretch = 1
+vstretch stretch 0 {edge_stretch}
+
 * supplies
 vddp vddp 0 {vdd}
 vbench vbench 0 {vdd}
@@ -33,13 +41,14 @@ rse se se_dut 1
 xdecoder 0 0 0 0 wl_en iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp 0 row_decoder
 xreplica rwl rbl pre_n vddp 0 replica_column
 cwrwl rwl 0 12.1f
-cwrbl rbl 0 15.5f
+cwrbl rbl 0 {rbl_wire}
 
-* wire estimates of the macro netlist on the row-wide controls
-cwse se 0 12.1f
-cwpre pre_n 0 12.1f
+* wire of the row-wide controls in 16 columns, from the drawn column's extraction
+* se runs down every column to its latch tail, 18.3 fF a column.
+cwse se 0 292.8f
+cwpre pre_n 0 19.2f
 cwwl wl_en 0 3.0f
-cwwr wr_en 0 12.1f
+cwwr wr_en 0 29.9f
 
 .else
 
@@ -104,6 +113,7 @@ let live = 0
 let stop = 0
 let shift = 0
 let edge = 0
+let factor = 1
 set failed = 0
 
 * time q after se for a 60 mV differential, six times the offset budget
@@ -117,6 +127,10 @@ stop when v(q) > $&half
 tran 100p 3.2n
 meas tran serise when v(se_dut)=half rise=1 > /dev/null
 meas tran qrise when v(q)=half rise=1 > /dev/null
+let tenth = 0.1 * common
+let ninth = 0.9 * common
+meas tran se10 when v(se_dut)=$&tenth rise=1 > /dev/null
+meas tran se90 when v(se_dut)=$&ninth rise=1 > /dev/null
 let stop = qrise + (qrise - serise)
 delete all
 stop when time > $&stop
@@ -159,6 +173,25 @@ while index < count
 end
 let edge = edge[0, 2 * taken - 1]
 let stop = stop + shift
+
+* stretch the edge's rise by the bench factor, moving later points along
+let factor = @vstretch[dc]
+let start = se10 + shift
+let rise = se90 - se10
+let index = 1
+while index < taken
+  if edge[2 * index] > start
+    if edge[2 * index] < se90 + shift
+      let edge[2 * index] = start + factor * (edge[2 * index] - start)
+    else
+      let edge[2 * index] = edge[2 * index] + (factor - 1) * rise
+    end
+  end
+  let index = index + 1
+end
+let stop = stop + (factor - 1) * rise
+let rise_ps = factor * rise * 1e12
+echo "se_rise_ps = $&rise_ps"
 destroy all
 
 * rebuild the deck with the amplifier alone on the replayed edge
@@ -226,17 +259,20 @@ while done = 0
 end
 
 * check the replay against the recorded access at 60 mV
-* A replay whose q moves by more than 5 ps voids the search.
-let upper = common + 0.03
-let lower = common - 0.03
-let stop = live + shift + 50e-12
-alter vbl dc = $&upper
-alter vblb dc = $&lower
-tran 100p $&stop
-meas tran qreplay when v(q)=half rise=1 > /dev/null
-let slip = abs(qreplay - shift - live)
-if slip > 5e-12
-  set failed = 1
+* A replay whose q moves by more than 5 ps voids the search. A stretched
+* edge moves q by design, so only the edge as recorded is checked.
+if factor = 1
+  let upper = common + 0.03
+  let lower = common - 0.03
+  let stop = live + shift + 50e-12
+  alter vbl dc = $&upper
+  alter vblb dc = $&lower
+  tran 100p $&stop
+  meas tran qreplay when v(q)=half rise=1 > /dev/null
+  let slip = abs(qreplay - shift - live)
+  if slip > 5e-12
+    set failed = 1
+  end
 end
 
 * report only a clean search inside its range

@@ -387,3 +387,179 @@ netlist carries 12.1 fF and 3.0 fF. Its replayed se edge therefore came from a l
 se than the macro's. The bench now uses the macro's estimates. At ff the offset sigma over
 50 samples moved from 9.41 to 9.53 mV (``signoff sim signoff/fusret.toml sense_offset
 --corner ff,fs --samples 50`` of 2026-12-25), within its 10 mV budget.
+
+Offset rise with the replica's se edge
+--------------------------------------
+
+The offset sigma rose when se came from the NOR stage, and the bench replays the real
+driver's se edge, so the edge was traced before the timing block was drawn. The sense_offset
+bench takes a parameter, edge_stretch, that stretches the recorded edge between its 10% and
+90% points and moves the later points along. With 50 samples a run (``signoff sim
+signoff/fusret.toml sense_offset --corner tt,ff --at edge_stretch=1,2,4 --samples 50``,
+2026-12-25, schematic timing block and replica, se on the old 12.1 fF estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - se rise, 10 to 90%
+     - offset sigma
+   * - tt
+     - 105, 210, 421 ps
+     - 7.35, 7.06, 6.86 mV
+   * - ff
+     - 84, 168, 336 ps
+     - 9.53, 8.71, 7.90 mV
+
+The delay chain's old se driver rose in 209 ps at tt and 172 ps at ff. With the amplifier
+under test moved to the top of both decks, so that both drivers meet the same mismatch
+draws, the old driver gave 6.77 mV at tt and 8.10 mV at ff and the NOR stage 7.46 and
+9.07 mV. The faster edge is the cause: the tail turns on sooner, so the input pair
+integrates the differential for less time before the latch regenerates, and the latch
+devices' own offset counts for more. The old bench itself now gives 7.14 mV at tt in its own
+deck order, so the recorded 5.3 mV came partly from another set of draws.
+
+The edge was not slowed on purpose, because a slower se also widens the differential's
+spread over the corners. se now carries the 18.3 fF of wire that it has in each drawn
+column (next note), and its doubled driver raises it in 138 ps at tt and 102 ps at ff, so
+the offset sigma at ff is 9.02 mV over 50 samples with the drawn timing block, replica
+column and decoder (``signoff sim signoff/fusret.toml sense_offset --corner ff --samples
+50``). The sign-off figures at every corner are in the datasheet.
+
+Row-wide nets lighter than the drawn column's
+---------------------------------------------
+
+The drawn replica column put rwl's own wiring, 15.5 fF, on the replica row, while the word
+line it tracks carried only the macro's 12.1 fF estimate for a line across 16 columns. With
+the drawn replica the differential at fs rose from 291 to 349 mV. The column's extraction
+shows why: each row-wide net carries more inside one column than the estimate gave the
+whole row (``python3 scripts/gen_netlists.py --column-wires`` on
+``signoff extract signoff/column.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wire in one drawn column
+     - 16 columns
+     - old estimate for the row
+   * - each word line
+     - 1.59 fF
+     - 25.4 fF
+     - 12.1 fF
+   * - se
+     - 18.3 fF
+     - 293 fF
+     - 12.1 fF
+   * - pre_n, wr_en, iso
+     - 1.20, 1.87, 2.62 fF
+     - 19.2, 29.9, 41.9 fF
+     - 12.1 fF each
+
+se runs down every column to its latch tail beside the amplifier's inner nodes, which hold
+11.8 fF of its 18.3 fF. The load columns of the macro and of the bitline bench now carry
+the column's extracted wiring on every row-wide net, the row-wide estimates of those nets
+are gone from the top level (only rwl's run over the array stays at 12.1 fF), and the
+decoder and sense_offset benches take the same values.
+
+se then rose four times slower and the differential at nominal moved from 212 to 294 mV to
+271 to 406 mV over the corners, with the replica's schematic. These changes were tried, each
+at nominal over the five corners with the bitline bench (extracted column, schematic
+replica and timing, 15.5 fF on rbl):
+
+.. list-table::
+   :header-rows: 1
+
+   * - se stage, rbl and window PMOS
+     - replica cells
+     - differential
+   * - 24 and 32 um
+     - 11
+     - 271 to 406 mV
+   * - 48 and 64 um
+     - 11
+     - 265 to 355 mV
+   * - 48 and 64 um
+     - 14, with a 2 um rwl load
+     - 228 to 312 mV
+   * - 72 and 96 um
+     - 14, with a 2 um rwl load
+     - 246 to 318 mV
+   * - 48 and 64 um
+     - 16, with a 2 um rwl load
+     - 212 to 293 mV
+   * - 48 and 64 um
+     - 15
+     - 210 to 285 mV
+
+With the drawn replica column and timing block the replica row now tracks the word line
+(rwl reaches half vddp 4 ps after word line 0 at tt, against 17 ps before it on the
+schematic), and the differential at nominal rose to 248 to 348 mV with fifteen cells, 244
+to 344 mV with sixteen, and 262 to 346 mV with sixteen and a 72 and 96 um se stage. rbl
+has fallen to 0.11 V by the time se crosses half vddp: the se stage's rise on 370 fF, about
+116 ps at tt, sets the time, and it does not track the cell (slow PMOS at fs, fast cell),
+so the spread over the corners stays near 100 mV whatever the cell count. The design keeps
+sixteen cells (rwl then carries a word line's 32 access gates) and the 48 and 64 um stage.
+The project's row bl_swing_mean (200 to 300 mV) is missed at the top and stands in
+signoff/pending with these attempts. Reaching it needs se's load cut inside the column,
+where the amplifier's inner nodes sit beside it, or se buffered column by column.
+
+Bitline bench that named the extraction's nodes
+-----------------------------------------------
+
+The bitline bench set bit 0's cells through the flat names of the column's extraction
+(xcol0.xcell0_q). A configuration that lists one drawn block alone simulates bit 0 from
+spice/column.sp, so the replica column's and the timing block's configurations failed
+before the first time step with an .ic syntax error. At the deck's top level signoff maps a
+schematic name onto the extraction, so the bench now uses the schematic's names
+(xcol0.xcell0.q) and gives the same figures either way (0.242 ns and 222.2 mV at ss, 85 C;
+retention 0.696 nA at ff, 85 C). Inside the macro (xdut.xcol0) no name is mapped: the first
+macro run with the schematic names stopped with the same error, so the macro's benches,
+which always simulate the extraction, keep the flat names.
+
+Ammeters that stalled the operating point
+-----------------------------------------
+
+The energy by block needs each block's supply current. With a zero-volt source on every
+block's supply, the sequencer's and the power switch's on vdd included, the tt macro run
+spent 9 minutes in gmin and source stepping and then stopped at the first time step
+("trouble with node v.xdut.vam_col0#branch"). Left out one group at a time, only the two
+sources on vdd stopped the operating point: without them the dynamic gmin stepping
+converged as before. The sequencer and the switch stay on vdd, and their shares follow
+from Kirchhoff's law at vdd: the sequencer takes the vdd pin's current less what enters the
+headers, and the headers' loss is what enters the switch less what leaves it on vddp and
+vdda. The decoupling also stays on vddp itself, because the .ic that holds vddp at 0 V
+needs a device on the node, and KLU cannot add gmin to a node that only sources touch.
+
+Layout rule failures of the periphery's first cuts
+--------------------------------------------------
+
+The kit's DRC found these in the first drawings, each fixed in the drawing script:
+
+- replica column, V1.b: two via1 on the vddp bar 0.20 um apart (rule 0.22). The sense
+  load's vddp track moved to 0.44 um from the blb track.
+- timing block, M1.d: gate pads of 0.29 x 0.21 um (0.061 um2) under the 0.09 um2 minimum.
+  They are 0.30 x 0.31 um now, with a taller gap between the n and p diffusions.
+- timing block, M2.d: 0.72 um via stubs at exactly 0.144 um2 failed after snapping to the
+  grid. They are 0.76 um now.
+- timing block, V1.c1: the via at the end of the se bar had no end cap. The bar runs 0.05 um
+  further.
+- row decoder, pSD.b: the pmos implants of two rows facing across a vddp rail stood 0.30 um
+  apart. Each implant now runs to the rail's centre, so they merge.
+
+Wiring that slowed the drawn timing block and decoder
+-----------------------------------------------------
+
+On the timing block's first extraction the word line rose 0.12 ns later than on the
+schematic: tap1 (8.8 fF) went round a riser beside the rows, on a long-channel driver.
+tap1 now runs straight, and the chain starts in the row next to the enables; the wiring
+still adds 86 ps to clock-to-word-line (1.455 to 1.541 ns at ss, 85 C). The decoder's first
+cut ran each en track between iso and a predecoded track with its enable row at the bottom,
+65.5 fF on en, and its word line rose 0.737 ns after wl_en at ss. A free pitch on both sides
+of each en track and the enable row just under row 0 gave 39.5 fF and 0.572 ns.
+
+The bitline bench starts clk_acc 1 ns after a uic start, while the long-channel chain is
+still settling from power-up: tap3_b goes high only at about 1.9 ns (schematic) or 2.1 ns
+(extraction), and wl_en waits for it, so the bench's clk_to_wl_ns reads 1.49 and 1.68 ns at
+ss, 85 C against the settled 1.455 and 1.541 ns. wl_to_se_ns and the differential are not
+affected. Clock-to-word-line times in the recorded runs come from the macro bench.

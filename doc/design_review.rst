@@ -8,7 +8,9 @@ the specification, the plan, the kit notes and the tree (rows 25 to 29). Buildin
 flow, and plotting the wake, showed three more cases (rows 30 to 32). The landed macro was
 then run on a fresh clone, its bitline bench rerun at ss, 1.08 V, 85 C, and the plans for
 a replica-bitline sense enable and for drawing the periphery read from the specification,
-the plan, the kit notes and the tree (rows 33 to 40). Every finding below was worked through against the kit's
+the plan, the kit notes and the tree (rows 33 to 40). The landed replica was run once more
+on a fresh clone, and the plans for the measured energy, the drawn periphery, the top
+level and the views read again (rows 41 to 49). Every finding below was worked through against the kit's
 figures, and the design was changed where it failed. No limit was eased. The last column
 names the bench, row or recorded run of this project that covers the case, and says where
 that coverage is still open. Open items are also listed in signoff/pending.
@@ -330,10 +332,95 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - moderate
      - The CPU table is rebuilt with every configuration's runs. The decoder bench loads
        its word lines with the 32 access gates of each row instead of 256 whole cells.
-     - CPU time of each bench in Recorded runs; CI time in the closing note.
+       Each drawn block's own configuration runs one row with its cheapest bench at the
+       fewest corners that it needs (the bitline bench at ss, 85 C for the replica column
+       and the timing block).
+     - CPU time of each bench and each configuration in Recorded runs; CI time in the
+       closing note.
    * - 40
      - The latch's kickback dips the high bitline while the read word line is still up
        after se, and no bench checked that the read cell keeps its data.
      - moderate
      - A dynamic read-stability row. Its margin needs no change to the kickback.
      - read_stability row at every corner, 30 samples, from the bitline bench.
+   * - 41
+     - The replica was expected to cut active power by halving the swing at se, yet the
+       read energy rose, and nothing measured where the energy goes.
+     - serious
+     - The macro's netlist feeds each block through a zero-volt source of its own: the
+       timing block, the decoder, the replica column, bit 0's column, the vddp and vdda
+       outputs of the power switch, and the precharge, write driver and sense amplifier of
+       every load column. The sequencer and the headers' loss follow from Kirchhoff's law
+       at vdd, and the dout loads' charge from ammeters in the bench. The macro sequence
+       ends with a clocked idle cycle.
+     - macro bench at tt: energy a read, write and idle cycle by block (datasheet,
+       "Energy by block").
+   * - 42
+     - At ss, 85 C the read word line falls 0.77 ns after se, while the low bitline runs
+       on towards 0 V.
+     - moderate
+     - Decided from the energy table: the precharge and bitlines take a small share of a
+       read and the sense amplifiers the largest, so the word line is not cut nearer se,
+       and the amplifiers' share is named as the next cut.
+     - macro bench: wl_after_se_ns and the energy table at every run.
+   * - 43
+     - The sense amplifier's offset sigma rose when se came from the NOR stage, and the
+       cause was not traced.
+     - serious
+     - Traced with the replayed edge stretched: the faster edge is the cause (Design
+       failures, "Offset rise with the replica's se edge"). se now carries its real wire,
+       which slows it, and the edge was not slowed further because that widens the
+       differential's spread.
+     - sense_offset bench at tt and ff with edge_stretch 1, 2 and 4, 50 samples; the
+       sa_offset_sigma row at every corner.
+   * - 44
+     - The periphery plan carried the replica's finished criteria a second time.
+     - moderate
+     - The work was planned again with one set of criteria.
+     - None needed: no design file is affected.
+   * - 45
+     - CI took 1,709 s on 8 cores and 167 CPU-minutes, and the configurations ran one
+       after another, so four more drawn blocks would put it past 30 minutes.
+     - serious
+     - The bitline bench's step limit went from 20 to 40 ps (18.0 to 14.9 s a run at tt);
+       ``make signoff`` runs fusret.toml on all but two cores and the block
+       configurations beside it on the other two (scripts/signoff_all.sh), printing each
+       verdict.
+     - CI time and CPU-minutes in the closing note; CPU table in Recorded runs.
+   * - 46
+     - A wire-load table from the whole macro's extraction would count the drawn blocks'
+       own wiring twice, rbl's above all.
+     - serious
+     - Not built: the top level is not drawn. rbl's top-level estimate was removed where the
+       replica column is drawn (its extraction holds rbl's wire), and a run with the
+       replica's schematic sets it through the rbl_wire parameter. The load columns now
+       carry the drawn column's own extracted wiring of every row-wide net, which showed
+       that se carries 293 fF rather than 12.1 fF.
+     - Unit tests of the generated netlists; bl_swing_mean on the drawn blocks. The table
+       itself stays open in signoff/pending.
+   * - 47
+     - A configuration that lists one drawn block alone simulates bit 0 from spice/column.sp
+       without its wire, so a differential row there reads high.
+     - serious
+     - The replica column's and the timing block's own row is the word line to se time at
+       ss, 1.08 V, 85 C; the decoder's is its function over all 16 addresses and the
+       replica row. The differential on the drawn blocks is judged in fusret.toml, where
+       the column is extracted too.
+     - wl_to_se rows of signoff/replica_column.toml and signoff/timing.toml,
+       decoder_function of signoff/row_decoder.toml, fusret.toml's bitline rows.
+   * - 48
+     - The views would disagree on names (addr0 against addr[0], fusret_model against
+       fusret).
+     - serious
+     - One set of names in every view. Not built yet: the top level, the LEF and the CDL
+       come with the drawn macro.
+     - Open in signoff/pending (review_view_names).
+   * - 49
+     - Every configuration must include locked limits of its own name, and a Liberty had
+       no configuration that could judge it.
+     - serious
+     - The lock holds limits for row_decoder, replica_column, timing, power_switch and
+       macro, copied into signoff/, and each new configuration includes its own. The
+       Liberty and its configuration of kind models are not built yet.
+     - Lock check of every configuration; the Liberty stays open in signoff/pending
+       (review_liberty).

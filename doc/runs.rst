@@ -751,3 +751,24 @@ the mean: the distribution leans toward large differentials, where it costs only
 Over the largest offset sigma of the sign-off corners, 9.5 mV in the CI run of 05:04 UTC,
 the margin at this crossing is 143.9 / 9.53 = 15.1 against the goal of 6 (goal
 bl_margin_ss_hot, which CI computes from its own offset figure).
+
+Cheaper benches
+---------------
+
+The three most-run benches were read for work that no figure needs. The bitline bench's
+step limit was the largest lever: 40 ps against 20 ps took a tt run (drawn decoder, replica
+column and timing block, extracted column) from 18.0 to 14.9 s of CPU, and moved the
+differential at se by 0.3 mV, the word line to se time by 3 ps and the sense charge by
+0.4%, against a differential sigma of about 18 mV over samples. Stopping its transient at
+3.6 ns instead of 4 ns saved nothing measurable, because the tail after the word line's
+fall is quiet, and the 4 ns window keeps the word line's fall at ss inside the run. It
+already saves only the nodes it measures.
+
+The sense_offset bench already saves four nodes, stops its recorded access once q is
+valid and replays only 0.3 ns before se to twice the delay after it, and its one repeated
+piece of work, the recorded access with the 15 load amplifiers, differs from sample to
+sample through their mismatch, so it was left as it is. The macro bench saves the 256 cell
+nodes that its cell checks read at two instants, the vectors that its checks and the
+energy by block use, and the plotted word lines, from which it now also times the read
+word line; its run grew by one 20 ns idle cycle (3.5%) for the energy table. Every figure
+of the bitline bench in this record's later tables comes from the 40 ps step limit.

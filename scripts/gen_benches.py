@@ -12,29 +12,31 @@ WORDS = 16
 BITS = 16
 ROW_WIRE_FF = gen_netlists.WIRE_ROW_FF
 
-# Bit 0 is the drawn column, which the sign-off configuration simulates from
-# its flat extraction, so its cell nodes are xcell0_q rather than xcell0.q
+# Bit 0 is the drawn column. At the deck's top level its cell nodes keep their
+# schematic names, which signoff maps onto the flat extraction where a
+# configuration lists the column's layout, so one bench serves configurations
+# with and without it. Inside the macro (xdut.xcol0) signoff maps no name, so
+# the macro's benches, which always simulate the extraction, name the flat nets.
 BIT0_CELL = "column"
-BIT0_EXTRACTED = True
 
 
 def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width))
 
 
-def cell_node(prefix, column, word, node):
-    """A storage node; the extraction of bit 0 is flat, so its hierarchy is joined by '_'."""
-    if column == 0 and BIT0_EXTRACTED:
+def cell_node(prefix, column, word, node, flat=False):
+    """A storage node, named as in the schematic or, for bit 0 with flat, its extraction."""
+    if column == 0 and flat:
         return f"{prefix}xcol0.xcell{word}_{node}"
     return f"{prefix}xcol{column}.xcell{word}.{node}"
 
 
-def cell_ic(column, states, rail, prefix=""):
+def cell_ic(column, states, rail, prefix="", flat=False):
     """.ic lines that set every cell of one column; states[word] is 1 for q high."""
     lines = []
     items = []
     for word, one in enumerate(states):
-        q, qb = (cell_node(prefix, column, word, node) for node in ("q", "qb"))
+        q, qb = (cell_node(prefix, column, word, node, flat) for node in ("q", "qb"))
         items.append(f"v({q})={{{one}*{rail}}} v({qb})={{{1 - one}*{rail}}}")
     for start in range(0, len(items), 4):
         lines.append(".ic " + " ".join(items[start:start + 4]))
@@ -100,6 +102,7 @@ def load_column():
         f"Cwire_bl bl vss {gen_netlists.WIRE_BITLINE_FF}f",
         f"Cwire_blb blb vss {gen_netlists.WIRE_BITLINE_FF}f",
         f"Cwire_bl_blb bl blb {gen_netlists.WIRE_BITLINE_COUPLING_FF}f",
+        *gen_netlists.column_wire_lines("vss"),
         ".ends bitline_load_column",
     ]
     return lines
@@ -164,7 +167,7 @@ def bitline():
         "Cwire_q0 q0 0 3f",
         "Xdout_gate dout0 0 q0 vbench 0 sg13g2_nor2b_2",
         "",
-        "* row-wide wires",
+        "* replica word line over the 16 columns; the others lie inside the columns",
     ]
     for net in gen_netlists.ROW_NETS:
         lines.append(f"Cwire_{net} {net} 0 {ROW_WIRE_FF}f")
@@ -184,7 +187,9 @@ def bitline():
         "set num_threads=1",
         "save v(vddp) v(se) v(wl0) v(wl_en) v(xcol0.bl) v(xcol0.blb) v(q0) v(pre_n) v(rbl) v(rwl) i(vddp) "
         f"v({high_node}) v(trip_in) v(trip_out)",
-        "tran 10p 4n 0 20p uic",
+        "* A 40 ps step limit against 20 ps cut a run from 18.0 to 14.9 s at tt and moved",
+        "* the differential by 0.3 mV, wl_to_se by 3 ps and the sense charge by 0.4%.",
+        "tran 20p 4n 0 40p uic",
         "",
         "* differential at sense enable, bit 0 reading 0",
         "meas tran vddp_level find v(vddp) at=0.1n",

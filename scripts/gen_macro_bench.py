@@ -7,6 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro_sequence  # noqa: E402
 from gen_benches import bus, cell_ic, cell_node  # noqa: E402
+import gen_netlists  # noqa: E402
+from gen_netlists import AMMETERS, PERIPHERY  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PRINT_STEP_PS = 200
@@ -78,7 +80,51 @@ def input_levels():
     return levels
 
 
-def deck(title, includes):
+def energy_lines():
+    """Energy of each block's supply over the read, write and idle cycles, into energy.txt."""
+    loads = [bit for bit in range(1, seq.BITS)]
+    vddp, vdda = "v(xdut.vddp)", "v(xdut.vdda)"
+    power = {
+        "total": "v(vdd) * -i(vdd) + v(vret) * -i(vret)",
+        "array": f"{vdda} * i(v.xdut.vam_array)",
+        "periphery": f"{vddp} * i(v.xdut.vam_periphery)",
+        # Kirchhoff at vdd: the sequencer takes what the headers do not
+        "ctrl": "v(vdd) * (-i(vdd) - i(v.xdut.vam_periphery) - i(v.xdut.vam_array) - i(vret))",
+        # the headers' loss: what enters the power switch less what leaves on vddp and vdda
+        "switch": ("v(vdd) * (i(v.xdut.vam_periphery) + i(v.xdut.vam_array) + i(vret)) + v(vret) * -i(vret)"
+                   f" - {vddp} * i(v.xdut.vam_periphery) - {vdda} * i(v.xdut.vam_array)"),
+        "clock": "v(vbench) * i(vam_clock)",
+    }
+    for block in ("timing", "decoder", "replica", "col0"):
+        power[block] = f"{vddp} * i(v.xdut.vam_{block})"
+    if set(AMMETERS) - set(power):
+        raise ValueError(f"ammeters without an energy: {sorted(set(AMMETERS) - set(power))}")
+    lines = ["", "* energy by block: each block's supply through its own ammeter"]
+    for name, expression in power.items():
+        lines.append(f"let p_{name} = {expression}")
+    for block in PERIPHERY.values():
+        lines.append(f"let p_{block} = 0 * time")
+        for bit in loads:
+            lines.append(f"let p_{block} = p_{block} + {vddp} * i(v.xdut.xcol{bit}.vam_{block})")
+        power[block] = ""
+    # The dout loads take their charge from vdd through the sequencer's output stages.
+    lines.append("let p_dout = 0 * time")
+    for bit in range(seq.BITS):
+        lines.append(f"let p_dout = p_dout + v(vdd) * (i(vam_dout{bit}) + abs(i(vam_dout{bit}))) / 2")
+    power["dout"] = ""
+    windows = [("read", seq.read_window())]
+    windows += [("write", window) for window in seq.write_windows()]
+    windows += [("idle", window) for window in seq.idle_windows()]
+    lines.append("echo \"kind cycles block joules\" > energy.txt")
+    for number, (kind, (start, stop)) in enumerate(windows):
+        cycles = seq.read_cycles() if kind == "read" else 1
+        for name in power:
+            lines.append(f"meas tran e{number}_{name} integ p_{name} from={start:.3f}n to={stop:.3f}n > /dev/null")
+            lines.append(f"echo \"{kind} {cycles} {name} $&e{number}_{name}\" >> energy.txt")
+    return lines
+
+
+def deck(title, includes, rbl_wire):
     words = seq.initial_words()
     lines = [
         title,
@@ -87,6 +133,9 @@ def deck(title, includes):
         "* edit those, not this file.",
         "",
         *(f".include {path}" for path in includes),
+        "",
+        "* rbl's wire outside a drawn replica column (spice/fusret.sp), none when it is drawn",
+        f".param rbl_wire = {rbl_wire}",
         "",
         "* macro supplies",
         "Vdd vdd 0 {vdd}",
@@ -102,17 +151,19 @@ def deck(title, includes):
         "",
         "* clock, stopped during the dwell",
         f"Vclk clk_source 0 {pwl(clock_waveform())}",
-        "Xdrv_clk clk clk_source vbench 0 sg13g2_buf_4",
+        "Xdrv_clk clk clk_source vbench_clock 0 sg13g2_buf_4",
+        "Vam_clock vbench vbench_clock 0",
         "",
         "* commands",
     ]
     for name, levels in input_levels().items():
         lines.append(f"Vin_{name} {name}_source 0 {pwl(digital_waveform(levels))}")
         lines.append(f"Xdrv_{name} {name} {name}_source vbench 0 sg13g2_buf_4")
-    lines += ["", "* dout loads: 20 fF and a kit buffer input"]
+    lines += ["", "* dout loads: 20 fF and a kit buffer input, each through an ammeter"]
     for b in range(seq.BITS):
-        lines.append(f"Cload_dout{b} dout{b} 0 20f")
-        lines.append(f"Xload_dout{b} dout_seen{b} dout{b} vbench 0 sg13g2_buf_1")
+        lines.append(f"Vam_dout{b} dout{b} dout_load{b} 0")
+        lines.append(f"Cload_dout{b} dout_load{b} 0 20f")
+        lines.append(f"Xload_dout{b} dout_seen{b} dout_load{b} vbench 0 sg13g2_buf_1")
     lines += [
         "",
         "* macro",
@@ -130,11 +181,17 @@ def deck(title, includes):
     ]
     for bit in range(seq.BITS):
         states = [(words[word] >> bit) & 1 for word in range(seq.WORDS)]
-        lines += cell_ic(bit, states, "vret", prefix="xdut.")
+        lines += cell_ic(bit, states, "vret", prefix="xdut.", flat=True)
     saved = ["v(vdd)", "v(vret_source)", "v(clk)", "v(ret)", "v(ready)", "v(xdut.vddp)", "v(xdut.vdda)", "i(vdd)", "i(vret)",
              "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)", *PLOTTED]
     saved += [f"v(dout{b})" for b in range(seq.BITS)]
-    cell_nodes = [f"v({cell_node('xdut.', bit, word, 'q')})" for bit in range(seq.BITS) for word in range(seq.WORDS)]
+    if seq.idle_windows():
+        saved += ["v(vret)", "v(vbench)", "i(vam_clock)"]
+        saved += [f"i(v.xdut.vam_{block})" for block in AMMETERS]
+        saved += [f"i(vam_dout{b})" for b in range(seq.BITS)]
+        saved += [f"i(v.xdut.xcol{bit}.vam_{block})" for bit in range(1, seq.BITS)
+                  for block in PERIPHERY.values()]
+    cell_nodes = [f"v({cell_node('xdut.', bit, word, 'q', flat=True)})" for bit in range(seq.BITS) for word in range(seq.WORDS)]
     lines += [
         "",
         "* Gear at the default tolerance. Against reltol = 1e-4 the tt run moved read access",
@@ -159,7 +216,7 @@ def deck(title, includes):
         for bit in range(seq.BITS):
             for word in range(seq.WORDS):
                 name = f"c{check}_{bit}_{word}"
-                lines.append(f"meas tran {name} find v({cell_node('xdut.', bit, word, 'q')}) at={t:.3f}n > /dev/null")
+                lines.append(f"meas tran {name} find v({cell_node('xdut.', bit, word, 'q', flat=True)}) at={t:.3f}n > /dev/null")
                 lines.append(f"echo \"cell {edge} {bit} {word} $&{name}\" >> cells.txt")
     columns = ["v(clk)", "v(ret)", "v(ready)", "v(xdut.vddp)", "v(xdut.vdda)", "i(vdd)", "i(vret)",
                "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)", *PLOTTED]
@@ -174,6 +231,7 @@ def deck(title, includes):
         "meas tran vret_level find v(vret_source) at=1n > /dev/null",
         "echo \"vdd $&vdd_level\" > supplies.txt",
         "echo \"vret $&vret_level\" >> supplies.txt",
+        *(energy_lines() if seq.idle_windows() else []),
         ".endc",
         "",
         ".end",
@@ -184,13 +242,15 @@ def deck(title, includes):
 
 def main():
     global seq
-    benches = [("macro", "fusret macro bench", MACRO_INCLUDES),
-               ("column_read", "fusret column read bench", COLUMN_READ_INCLUDES),
-               ("model_read", "fusret transistor read for the model", MACRO_INCLUDES)]
-    for name, title, includes in benches:
+    # column_read runs in signoff/column.toml, where the replica column is a schematic
+    replica_wire = f"{gen_netlists.WIRE_REPLICA_BITLINE_FF}f"
+    benches = [("macro", "fusret macro bench", MACRO_INCLUDES, "0"),
+               ("column_read", "fusret column read bench", COLUMN_READ_INCLUDES, replica_wire),
+               ("model_read", "fusret transistor read for the model", MACRO_INCLUDES, "0")]
+    for name, title, includes, rbl_wire in benches:
         seq = macro_sequence.SEQUENCES[name]
         path = ROOT / "benches" / f"{name}.sp"
-        path.write_text(deck(title, includes))
+        path.write_text(deck(title, includes, rbl_wire))
         print(f"wrote {path.relative_to(ROOT)}: {len(seq.COMMANDS)} edges, stop at {seq.stop_time():.1f} ns")
     return 0
 

@@ -10,8 +10,17 @@ WORDS = 16
 BITS = 16
 
 # Wire estimates at 0.15 fF/um from the drawn column's 5.06 um pitch
-WIRE_ROW_FF = 12.1     # a line across 16 columns, about 81 um
+WIRE_ROW_FF = 12.1     # a line across 16 columns, about 81 um (rwl on Metal4 to the replica)
 WIRE_LOCAL_FF = 3.0    # a short run between neighbouring blocks, about 20 um
+
+# Wire of the row-wide nets inside one column, in fF, from the drawn column's
+# extraction (signoff extract signoff/column.toml; print it again with
+# scripts/gen_netlists.py --column-wires). The rails cross the column's full width,
+# so 16 abutted columns make the whole line. se also runs down to the latch tail
+# beside the amplifier's inner nodes, which hold most of its 18 fF.
+COLUMN_WIRE_FF = {"wl": 1.59, "pre_n": 1.20, "se": 18.30, "wr_en": 1.87, "iso": 2.62}
+COLUMN_NETS = [f"wl{r}" for r in range(16)] + ["pre_n", "se", "wr_en", "iso"]
+WIRE_WORD_FF = round(16 * COLUMN_WIRE_FF["wl"], 1)  # a word line across the array
 DECAP_UNITS = 5
 
 # Bitline wire of a load column, about 70 um of Metal2 with its twin at
@@ -19,10 +28,29 @@ DECAP_UNITS = 5
 # from its extraction, so only column_load carries them.
 WIRE_BITLINE_FF = 10.5
 WIRE_BITLINE_COUPLING_FF = 5.0
+# rbl's wire lies inside the drawn replica column and comes from its extraction;
+# a run with the replica's schematic sets the bench parameter rbl_wire instead.
 WIRE_REPLICA_BITLINE_FF = WIRE_BITLINE_FF + WIRE_BITLINE_COUPLING_FF
 
-# Nets that run across the 16 columns; rwl runs to the replica beside bit 15
-ROW_NETS = [f"wl{r}" for r in range(WORDS)] + ["rwl", "pre_n", "se", "wr_en", "iso"]
+# Nets that run across the 16 columns inside them; rwl runs over them to the replica
+ROW_NETS = ["rwl"]
+
+# Ammeters of the top level: block, the rail it is fed from and its own supply node
+# The decoupling stays on vddp itself, whose share is what the periphery's ammeter
+# carries beyond the blocks'; a node that only sources touch cannot take an .ic.
+# The sequencer and the headers stay on vdd: with ammeters there the operating
+# point took 9 minutes of source stepping and the first time step then failed.
+AMMETERS = {
+    "array": ("vdda_switch", "vdda"),
+    "periphery": ("vddp_switch", "vddp"),
+    "timing": ("vddp", "vddp_timing"),
+    "decoder": ("vddp", "vddp_decoder"),
+    "replica": ("vddp", "vddp_replica"),
+    "col0": ("vddp", "vddp_col0"),
+}
+
+# Bitline periphery of a load column, each on vddp through an ammeter of its own
+PERIPHERY = {"Xpre": "precharge", "Xwrite": "write_driver", "Xsense": "sense_amp"}
 
 
 def banner(source):
@@ -47,11 +75,54 @@ def column_load(column_text):
         f"Cwire_blb blb vss {WIRE_BITLINE_FF}f",
         f"Cwire_bl_blb bl blb {WIRE_BITLINE_COUPLING_FF}f",
         "",
+        "* row-wide nets inside the column, from the drawn column's extraction",
+        *column_wire_lines("vss"),
+        "",
         ".ends column_load",
     ])
     body = re.sub(r"^\.ends column\b", lambda _: wires, body, flags=re.M)
+    body = periphery_ammeters(body)
     body = re.sub(r"^\* fusret column\n", "* fusret column, load copy\n", body)
     return banner("spice/column.sp") + body
+
+
+def column_wire(net):
+    """Wire of a row-wide net inside one column, in fF."""
+    return COLUMN_WIRE_FF["wl" if net.startswith("wl") else net]
+
+
+def column_wire_lines(ground):
+    return [f"Cwire_{net} {net} {ground} {column_wire(net)}f" for net in COLUMN_NETS]
+
+
+def extracted_column_wires(path):
+    """Total capacitance on each row-wide net in a column's extraction, in fF."""
+    scale = {"a": 1e-3, "f": 1.0, "p": 1e3}
+    totals = dict.fromkeys(COLUMN_NETS, 0.0)
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0] not in "Cc":
+            continue
+        match = re.fullmatch(r"([0-9.eE+-]+)([afp]?)F?", fields[3], re.I)
+        if not match:
+            raise ValueError(f"{path}: unreadable capacitor {line!r}")
+        value = float(match[1]) * scale.get(match[2].lower(), 1e15)
+        for net in fields[1:3]:
+            if net in totals:
+                totals[net] += value
+    return totals
+
+
+def periphery_ammeters(body):
+    """Feed each bitline periphery block of the load copy through a zero-volt source."""
+    for instance, block in PERIPHERY.items():
+        pattern = re.compile(rf"^({instance}\s.*)\svddp(\s.*\b{block})$", re.M)
+        if not pattern.search(body):
+            raise ValueError(f"spice/column.sp has no {instance} {block} on vddp")
+        body = pattern.sub(rf"\1 vddp_{block}\2", body)
+    ammeters = ["* supply ammeters of the bitline periphery, for the energy by block"]
+    ammeters += [f"Vam_{block} vddp vddp_{block} 0" for block in PERIPHERY.values()]
+    return re.sub(r"^(\* bitline wire estimates)", "\n".join(ammeters) + "\n\n\\1", body, flags=re.M)
 
 
 def decap_lines(ground):
@@ -85,7 +156,7 @@ def fusret():
         "+ vdd vss fusret_ctrl",
         "",
         "* rails",
-        "Xswitch vdd vret vdda vddp ha_n hr_n hp_n hp2_n power_switch",
+        "Xswitch vdd vret vdda_switch vddp_switch ha_n hr_n hp_n hp2_n power_switch",
         "",
         "* periphery decoupling, thin-oxide MOS caps on vddp only",
         "* About 1.3 pF each in ten 1 um fingers; they sit on the switched rail and leak",
@@ -95,20 +166,25 @@ def fusret():
     lines += [
         "",
         "* access timing, row decoder and replica column beside bit 15",
-        "Xtiming clk_acc wr rbl pre_n wl_en se wr_en vddp vss timing",
-        f"Xdecoder {bus('a', 4)} wl_en iso {wl} rwl vddp vss row_decoder",
-        "Xreplica rwl rbl pre_n vddp vss replica_column",
+        "Xtiming clk_acc wr rbl pre_n wl_en se wr_en vddp_timing vss timing",
+        f"Xdecoder {bus('a', 4)} wl_en iso {wl} rwl vddp_decoder vss row_decoder",
+        "Xreplica rwl rbl pre_n vddp_replica vss replica_column",
         "",
         "* columns: bit 0 is the drawn column, the rest its load copy",
     ]
     for bit in range(BITS):
         cell = "column" if bit == 0 else "column_load"
-        lines.append(f"Xcol{bit} {wl} pre_n se wr_en iso d{bit} q{bit} vdda vddp vss {cell}")
-    lines += ["", "* row-wide wires across 16 columns"]
+        supply = "vddp_col0" if bit == 0 else "vddp"
+        lines.append(f"Xcol{bit} {wl} pre_n se wr_en iso d{bit} q{bit} vdda {supply} vss {cell}")
+    lines += ["", "* supply ammeters, zero volts, for the energy by block",
+              "* The load columns take their periphery's supply through ammeters of their own."]
+    lines += [f"Vam_{block} {rail} {node} 0" for block, (rail, node) in AMMETERS.items()]
+    lines += ["", "* replica word line over the 16 columns"]
     for net in ROW_NETS:
         lines.append(f"Cwire_{net} {net} vss {WIRE_ROW_FF}f")
-    lines += ["", "* replica bitline, a bitline's wire with its coupling to the vddp-held complement",
-              f"Cwire_rbl rbl vss {WIRE_REPLICA_BITLINE_FF}f"]
+    lines += ["", "* rbl's wire, where the replica column is simulated from its schematic",
+              "* The drawn replica column's extraction holds it, so benches set rbl_wire to 0.",
+              "Cwire_rbl rbl vss {rbl_wire}"]
     lines += ["", "* short wires between blocks"]
     for net in (["clk_acc", "wr", "wl_en"] + [f"a{i}" for i in range(4)]
                 + [f"d{i}" for i in range(BITS)] + [f"q{i}" for i in range(BITS)]):
@@ -118,6 +194,11 @@ def fusret():
 
 
 def main():
+    if sys.argv[1:2] == ["--column-wires"]:
+        path = sys.argv[2] if len(sys.argv) > 2 else ROOT / "build/extracted/column.spice"
+        for net, value in extracted_column_wires(path).items():
+            print(f"{net} {value:.2f} fF")
+        return 0
     column_text = (ROOT / "spice/column.sp").read_text()
     outputs = {
         "spice/column_load.sp": column_load(column_text),

@@ -23,7 +23,7 @@ BENCH = ROOT / "benches" / "decoder.sp"
 PERIOD = 2.0
 STEPS = [(word, 1, 0) for word in range(WORDS)] + [(5, 0, 0), (10, 1, 1)]
 
-WIRE_WORD_FF = gen_netlists.WIRE_ROW_FF   # the macro's estimate of a word line's wire
+WIRE_WORD_FF = gen_netlists.WIRE_WORD_FF  # a word line's wire in the 16 drawn columns
 
 
 def nmos(name, drain, gate, source, width):
@@ -67,11 +67,11 @@ def row_stage(name, gate, line, low, high):
         nmos(f"{name}n1", gate, "en", f"{name}s1", "1.2u"),
         nmos(f"{name}n2", f"{name}s1", low, f"{name}s2", "1.2u"),
         nmos(f"{name}n3", f"{name}s2", high, "vss", "1.2u"),
-        pmos(f"{name}p1", gate, "en", "vddp", "0.6u"),
+        pmos(f"{name}p1", gate, "en", "vddp", "1.2u"),
         pmos(f"{name}p2", gate, low, "vddp", "0.6u"),
         pmos(f"{name}p3", gate, high, "vddp", "0.6u"),
     ]
-    lines += inverter(f"{name}d", line, gate, "1u", "3u")
+    lines += inverter(f"{name}d", line, gate, "2u", "3u")
     lines.append(nmos(f"{name}c", line, "iso", "vss", "0.3u"))
     return lines
 
@@ -98,9 +98,13 @@ def netlist():
         "* Device sizes",
         "* Predecoder drivers 2 um / 1 um carry four NAND3 inputs and their wire.",
         "* NAND3 stacks 1.2 um keep the pull-down near one 0.4 um device, with en",
-        "* on top because it arrives last. Word-line drivers 3 um / 1 um charge the",
-        f"* 32 access gates of a row and {WIRE_WORD_FF:g} fF of wire. Clamps of 0.3 um",
-        "* only hold a word line low against leakage.",
+        "* on top because it arrives last. The en pmos is 1.2 um, twice the other",
+        "* two, because it alone lifts wb when the pulse ends and so starts the",
+        "* word line's fall. Word-line drivers 3 um / 2 um drive the 32 access",
+        f"* gates of a row and {WIRE_WORD_FF:g} fF of wire. The 2 um pull-down, with the",
+        "* en pmos, brings a deselected line below 0.1 V well inside its step at ss,",
+        "* where 1 um and 0.6 um left it there only after the step had ended.",
+        "* Clamps of 0.3 um only hold a word line low against leakage.",
         "",
     ]
     lines += predecoder("pl", "a0", "a1")
@@ -110,13 +114,20 @@ def netlist():
         "",
         "* enable, en = wl_en and not iso",
         "* iso also blocks the drivers, so a clamp never fights a driver that is on.",
+        "* en carries 17 NAND3 inputs and about 40 fF of wire, and at ss the path",
+        "* through the decoder is longer than the 0.5 ns wl_en pulse. The series",
+        "* pull-up is 6 um a device, the wl_en_n pull-down 3 um and the wl_en",
+        "* inverter 1 um / 2 um, so en reaches vddp inside the pulse and falls",
+        "* soon after it. With 4 um, 2 um and 0.5 um / 1 um, en peaked at 0.96 V.",
+        "* The three grow together because a larger pull-up alone slowed the fall,",
+        "* with en starting it from higher and wl_en_n carrying more gate.",
     ]
-    lines += inverter("ie", "wl_en_n", "wl_en", "0.5u", "1u")
+    lines += inverter("ie", "wl_en_n", "wl_en", "1u", "2u")
     lines += [
-        nmos("enn1", "en", "wl_en_n", "vss", "1u"),
+        nmos("enn1", "en", "wl_en_n", "vss", "3u"),
         nmos("enn2", "en", "iso", "vss", "1u"),
-        pmos("enp1", "enm", "iso", "vddp", "4u"),
-        pmos("enp2", "en", "wl_en_n", "enm", "4u"),
+        pmos("enp1", "enm", "iso", "vddp", "6u"),
+        pmos("enp2", "en", "wl_en_n", "enm", "6u"),
     ]
     for word in range(WORDS):
         lines.append("")

@@ -217,13 +217,14 @@ def power_figures(waves, vdd, vret):
 
 
 def rail_figures(waves, vdd):
-    """vddp in the sense window of every read, vddp at the next edge, bit-0 differential at se."""
+    """vddp in the sense window of every read, vddp at the next edge, bit-0 differential at
+    se, and the read word line's rise after the clock edge and its fall after se."""
     times = seq.edge_times()
     lowest = None
     deficit = 0.0
-    differential = []
+    differential, word_line, after_se = [], [], []
     time = waves["time"]
-    for index, _, expected in seq.expected_reads():
+    for index, address, expected in seq.expected_reads():
         edge = times[index]
         wl_on = crossing(waves, "v(xdut.wl_en)", vdd / 2, edge, rising=True)
         se_on = crossing(waves, "v(xdut.se)", vdd / 2, edge, rising=True)
@@ -240,10 +241,46 @@ def rail_figures(waves, vdd):
         split = value_at(waves, "v(xdut.xcol0.bl)", se_on) - value_at(waves, "v(xdut.xcol0.blb)", se_on)
         sign = 1 if expected & 1 else -1
         differential.append(sign * split * 1e3)
+
+        # time the read's word line from the clock edge and its fall from se
+        line = f"v(xdut.wl{address})"
+        wl_on = crossing(waves, line, vdd / 2, edge, rising=True)
+        wl_off = crossing(waves, line, vdd / 2, se_on, rising=False)
+        if wl_on is None or wl_off is None or wl_off > late:
+            raise CheckError(f"no rise and fall of {line} after E{index}")
+        word_line.append(wl_on - clock_rise(waves, edge, vdd))
+        after_se.append(wl_off - se_on)
     return {"vddp_sense_min_v": lowest,
             "vddp_droop_pct": (vdd - lowest) / vdd * 100,
             "vddp_edge_deficit_mv": deficit * 1e3,
-            "bl_diff_mv": min(differential)}
+            "bl_diff_mv": min(differential),
+            "clk_to_wl_ns": max(word_line),
+            "wl_after_se_ns": max(after_se)}
+
+
+def energy_figures(path):
+    """Energy a cycle of each block's supply, in pJ, averaged over the cycles of each kind."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: missing")
+    sums, cycles = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if fields == ["kind", "cycles", "block", "joules"]:
+            continue
+        try:
+            kind, count, block, joules = fields
+            if kind not in ("read", "write", "idle"):
+                raise ValueError(f"unknown cycle {kind}")
+            key = (kind, block)
+            sums[key] = sums.get(key, 0.0) + float(joules)
+            cycles[key] = cycles.get(key, 0) + int(count)
+        except ValueError as error:
+            raise CheckError(f"{path}:{number}: unreadable row {line!r} ({error})") from error
+    if not sums:
+        raise CheckError(f"{path}: no energy rows")
+    return {f"energy_{kind}_{block}_pj": sums[(kind, block)] / cycles[(kind, block)] * 1e12
+            for kind, block in sums}
 
 
 def read_supplies(path):
@@ -271,6 +308,8 @@ def figures(folder):
             result["wake_ns"] = max(wake_times(waves, access, vdd))
     result.update(power_figures(waves, vdd, vret))
     result.update(rail_figures(waves, vdd))
+    if seq.idle_windows():
+        result.update(energy_figures(folder / "energy.txt"))
     return result, report
 
 

@@ -46,6 +46,7 @@ MACRO_COMMANDS = [
     {"ret": 0, "op": "read", "addr": 0xA},
     {"ret": 0, "op": "read", "addr": 0x5},
     {"ret": 0, "op": "read", "addr": 0xA},            # E17
+    {"ret": 0},                                       # E18: clocked idle cycle
 ]
 
 # Short form for the drawn column: the reset state is retention, so the
@@ -164,7 +165,27 @@ class Sequence:
 
     def read_window(self):
         """Back-to-back read cycles at the end of the run, for the energy of a read."""
-        return self.edge_times()[self.read_edge], self.stop_time()
+        times = self.edge_times()
+        last = max(index for index, _, _ in self.expected_reads())
+        end = times[last + 1] if last + 1 < len(times) else self.stop_time()
+        return times[self.read_edge], end
+
+    def read_cycles(self):
+        """Number of read cycles in the read window."""
+        first, last = self.read_window()
+        return round((last - first) / PERIOD_NS)
+
+    def write_windows(self):
+        """The cycle of every accepted write, from its edge to the next."""
+        times = self.edge_times()
+        return [(times[index], times[index] + PERIOD_NS) for index, command in enumerate(self.COMMANDS)
+                if self.accepted(index) and command["op"] == "write"]
+
+    def idle_windows(self):
+        """Clocked cycles with ce low after a wake has finished: no access, ret low."""
+        times = self.edge_times()
+        return [(times[index], times[index] + PERIOD_NS) for index, command in enumerate(self.COMMANDS)
+                if "op" not in command and command["ret"] == 0 and self.ret_before(index) == 0]
 
     def active_window(self):
         """Edges bounding the alternating write and read cycles used for active power."""
@@ -192,3 +213,6 @@ words_before = MACRO.words_before
 cell_check_times = MACRO.cell_check_times
 active_window = MACRO.active_window
 read_window = MACRO.read_window
+read_cycles = MACRO.read_cycles
+write_windows = MACRO.write_windows
+idle_windows = MACRO.idle_windows

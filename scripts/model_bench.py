@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro_sequence  # noqa: E402
 from gen_benches import bus  # noqa: E402
+import gen_netlists  # noqa: E402
 from gen_macro_bench import digital_waveform, clock_waveform, input_levels, pwl  # noqa: E402
 import gen_macro_bench  # noqa: E402
 from kit_verilog import KitError, prepare  # noqa: E402
@@ -96,8 +97,14 @@ def decoupling():
 
 
 def wire_estimates(nets):
-    """Wire capacitors of the macro netlist on the given nets, tied to ground."""
+    """Wire capacitors of the macro netlist on the given nets, tied to ground.
+
+    Nets that run inside the columns get the wire of the 15 load columns, which the
+    macro's load copies carry; bit 0's own comes with its extraction.
+    """
     lines = {}
+    for net in set(nets) & set(gen_netlists.COLUMN_NETS):
+        lines[net] = f"Cwire_{net} {net} 0 {15 * gen_netlists.column_wire(net):.2f}f"
     for line in (ROOT / "spice/fusret.sp").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith("cwire_") and fields[1] in nets:
@@ -105,7 +112,9 @@ def wire_estimates(nets):
     missing = sorted(set(nets) - set(lines))
     if missing:
         raise BenchError(f"spice/fusret.sp has no wire estimate on {', '.join(missing)}")
-    return [lines[net] for net in sorted(lines)]
+    # rbl's wire lies in the drawn replica column's extraction, which this bench runs
+    parameter = [".param rbl_wire = 0"] if "rbl" in lines else []
+    return parameter + [lines[net] for net in sorted(lines)]
 
 
 def subcircuit_ports(text, name):
@@ -467,7 +476,14 @@ def characterise(env):
     parameters.update(run_ngspice(folder, "bitline", bitline_deck(env, flat)))
 
     # Count the replica cells, then find the trip point and the load it is reached through
-    parameters["replica_cells"] = replica_cells(env["netlist"].read_text())
+    # A drawn replica column comes flat from its extraction, which LVS matched to its
+    # schematic, so the cells are counted there
+    netlist = env["netlist"].read_text()
+    if re.search(r"^\.subckt\s+replica_cell\b", netlist, re.M | re.I):
+        parameters["replica_cells"] = replica_cells(netlist)
+    else:
+        parameters["replica_cells"] = replica_cells((ROOT / "spice/replica_column.sp").read_text())
+        print("model: the replica column is extracted; its cells counted in spice/replica_column.sp")
     print(f"model: {parameters['replica_cells']} replica cells on rwl")
     parameters.update(run_ngspice(folder, "trip", trip_deck(env)))
     if not 0 < parameters["v_trip"] < env["vdd"]:

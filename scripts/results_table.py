@@ -8,13 +8,30 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["column", "fusret"]
+CONFIGS = ["fusret", "column", "row_decoder", "replica_column", "timing"]
 BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
 
-# Benches whose netlist holds bit 0's column, which comes from its extraction
-EXTRACTED = {"macro", "bitline", "retention", "column_read"}
+# Blocks that a bench instantiates (besides leaf cells), to say which came from
+# an extraction in the configuration that ran it
+BENCH_BLOCKS = {
+    "macro": ["column", "row_decoder", "replica_column", "timing"],
+    "column_read": ["column", "row_decoder", "replica_column", "timing"],
+    "bitline": ["column", "row_decoder", "replica_column", "timing"],
+    "retention": ["column"],
+    "sense_offset": ["row_decoder", "replica_column", "timing"],
+    "decoder": ["row_decoder"],
+    "read_snm": [],
+    "hold_snm": [],
+}
+NAMES = {"column": "column (bit 0)", "row_decoder": "row decoder", "replica_column": "replica column",
+         "timing": "timing block"}
 DRAWN = {"rules"}
+OWN = {
+    "model": "model, from block runs with the drawn blocks extracted; its transistor read as macro",
+    "logic": "RTL and model in Icarus",
+    "flow": "routed sequencer from the stock flow",
+}
 
 
 def verdict(report_path):
@@ -27,9 +44,9 @@ def verdict(report_path):
     return text, stamp
 
 
-def spec_rows(config):
-    """The [[spec]] rows of a configuration and the files it includes, by their about text."""
-    rows = {}
+def load(config):
+    """A configuration with the files it includes: its [[spec]] rows and drawn cells."""
+    rows, drawn = {}, set()
     pending = [ROOT / "signoff" / f"{config}.toml"]
     while pending:
         data = tomllib.loads(pending.pop().read_text())
@@ -38,25 +55,31 @@ def spec_rows(config):
             pending.append(ROOT / name)
         for row in data.get("spec", []):
             rows[row["about"]] = row["figure"].split(".")[0]
-    return rows
+        drawn |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    return rows, drawn
 
 
-OWN = {
-    "model": "model, from block runs with the extracted column; its transistor read as macro",
-    "logic": "RTL and model in Icarus",
-    "flow": "routed sequencer from the stock flow",
-}
+def spec_rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, by their about text."""
+    return load(config)[0]
 
 
-def netlist(bench):
-    if bench in EXTRACTED:
-        return "extracted column as bit 0, other blocks schematic"
+def netlist(bench, drawn):
+    """Which blocks of the bench's netlist were extracted in this configuration."""
     if bench in DRAWN:
-        return "drawn column (GDS)"
-    return OWN.get(bench, "schematic")
+        return "drawn block (GDS)"
+    if bench in OWN:
+        return OWN[bench]
+    if bench not in BENCH_BLOCKS:
+        raise ValueError(f"bench {bench!r} has no entry in BENCH_BLOCKS")
+    extracted = [NAMES[block] for block in BENCH_BLOCKS[bench] if block in drawn]
+    if not extracted:
+        return "schematic"
+    rest = "the rest schematic" if len(extracted) < len(BENCH_BLOCKS[bench]) else "leaf cells schematic"
+    return "extracted " + ", ".join(extracted) + "; " + rest
 
 
-def annotate(table, rows):
+def annotate(table, rows, drawn):
     """Add a Netlist column after Status, from the bench that prints each row's figure."""
     lines = table.strip().splitlines()
     if len(lines) < 2 or not lines[0].startswith("| Row |"):
@@ -66,7 +89,7 @@ def annotate(table, rows):
         about = line.split("|")[1].strip()
         if about not in rows:
             raise ValueError(f"row {about!r} is in no [[spec]] of the configuration")
-        out.append(line + f" {netlist(rows[about])} |")
+        out.append(line + f" {netlist(rows[about], drawn)} |")
     return "\n".join(out)
 
 
@@ -105,7 +128,8 @@ def main():
                 return 1
         try:
             verdict_text, stamp = verdict(report_path)
-            table = annotate(table_path.read_text(), spec_rows(config))
+            rows, drawn = load(config)
+            table = annotate(table_path.read_text(), rows, drawn)
         except (ValueError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
             print(f"results_table: {config}: {error}", file=sys.stderr)
             return 1

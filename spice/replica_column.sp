@@ -18,13 +18,15 @@ Xax_q  rbl  rwl  q    vss  sg13_lv_nmos w=0.20u l=0.13u ng=1 as=0.038p ad=0.038p
 Xax_qb vddp rwl  vddp vss  sg13_lv_nmos w=0.20u l=0.13u ng=1 as=0.038p ad=0.038p ps=0.58u pd=0.58u
 .ends replica_cell
 
-* selected cells, k = 11
+* selected cells, k = 16
 * se fires once rbl has fallen a PMOS threshold below vddp, and the read
 * bitline moves further during the se stage's own rise, which does not
-* track the cell. Eleven cells trip se 0.10 ns (ff) to 0.25 ns (ss) after
-* the word line, for a mean differential of 212 to 294 mV over the five
-* corners (30 samples each); at nominal, eight cells gave 256 to 348 mV
-* and twelve 196 to 273 mV. The replica's own current spread falls by the
+* track the cell. se carries 18.3 fF of wire in each of the 16 columns, and
+* the se stage's rise now takes most of the time from rbl's trip to se, so
+* the cell count moves the differential little: on the drawn replica column
+* and timing block at nominal, fifteen cells gave 248 to 348 mV over the five
+* corners and sixteen 244 to 344 mV. With all sixteen on rwl, rwl carries a
+* word line's 32 access gates. The replica's own current spread falls by the
 * square root of k.
 Xsel0 rbl rwl vddp vss replica_cell
 Xsel1 rbl rwl vddp vss replica_cell
@@ -38,20 +40,15 @@ Xsel8 rbl rwl vddp vss replica_cell
 Xsel9 rbl rwl vddp vss replica_cell
 Xsel10 rbl rwl vddp vss replica_cell
 
-* unselected cells, access gates at vss
-* They load rbl with the drain junctions and leakage of the other cells
-* of a column.
-Xoff11 rbl vss vddp vss replica_cell
-Xoff12 rbl vss vddp vss replica_cell
-Xoff13 rbl vss vddp vss replica_cell
-Xoff14 rbl vss vddp vss replica_cell
-Xoff15 rbl vss vddp vss replica_cell
+Xsel11 rbl rwl vddp vss replica_cell
+Xsel12 rbl rwl vddp vss replica_cell
+Xsel13 rbl rwl vddp vss replica_cell
+Xsel14 rbl rwl vddp vss replica_cell
+Xsel15 rbl rwl vddp vss replica_cell
 
 * rwl gate load
-* A word line carries 32 access gates. The eleven selected cells give 22,
-* so one 2 um gate stands in for the other 10 and rwl rises with the word
-* line it tracks.
-Xrwl_load vss rwl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The sixteen cells give rwl a word line's 32 access gates, so no device
+* stands in for missing ones.
 
 * precharge, as on a bitline
 * The same 0.4 um pull-up as the column's, with the equaliser's 0.3 um to

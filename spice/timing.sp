@@ -56,7 +56,7 @@ Xd6 d5 d6 vddp vss timing_pair
 Xd7 d6 tap3 vddp vss timing_pair
 Xend tap3 tap3_b vddp vss timing_inv wn=0.6u wp=1.2u
 
-* precharge release: 16 precharge units, the replica's and 12 fF of wire
+* precharge release: 16 precharge units, the replica's and 19 fF of wire
 Xpre1 start tap3_b pre_b vddp vss timing_nand2 wn=1.2u wp=1.2u
 Xpre2 pre_b pre_n vddp vss timing_inv wn=2u wp=6u
 
@@ -64,18 +64,25 @@ Xpre2 pre_b pre_n vddp vss timing_inv wn=2u wp=6u
 Xwin tap3_b wr_b window_b vddp vss timing_nand2 wn=2u wp=2u
 
 * sense enable from the replica bitline, reads only
-* One NOR stage drives the 16 latch tails and 12 fF of wire straight from
+* One NOR stage drives the 16 latch tails and 293 fF of wire straight from
 * rbl, because every gate between rbl and se adds bitline swing that does
 * not track the cell: a trip inverter, a nand and a driver took 0.17 ns
 * from rbl crossing 0.7 V at tt, 0.3 V of the read bitline. se rises once
 * rbl falls a PMOS threshold below vddp. The window device sits at vddp,
-* so the rbl device, which switches last, is next to se. 24 um and 32 um
-* raise se in about 60 ps at tt; half as wide took 80 ps and 30 mV more
-* swing. The 0.5 um rbl pull-down only holds se low before the trip and
-* gives way to the PMOS. The window pull-down clears se at the end of the
-* read and holds it low through writes, when rbl falls too.
-Xse_pw se_m window_b vddp vddp sg13_lv_pmos w=32u l=0.13u ng=16
-Xse_pr se rbl se_m vddp sg13_lv_pmos w=24u l=0.13u ng=12
+* so the rbl device, which switches last, is next to se. Most of the load
+* is se's own wire down every column to its latch tail (18.3 fF a column
+* in the drawn column's extraction). 48 um and 64 um raise se in 138 ps
+* (10 to 90%) at tt. On the drawn replica column and timing block they
+* leave 244 to 344 mV at nominal over the corners; 24 um and 32 um, sized
+* for 12 fF of wire, spread the schematic's differential over 265 to 355 mV,
+* and 72 um and 96 um load rbl and their own drains so much that the drawn
+* blocks gave 262 to 346 mV. se takes about 116 ps at tt from rbl's trip to
+* half vddp, which does not track the cell. The 0.5 um rbl pull-down only
+* holds se low before the trip and gives way to the PMOS. The window
+* pull-down clears se at the end of the read and holds it low through
+* writes, when rbl falls too.
+Xse_pw se_m window_b vddp vddp sg13_lv_pmos w=64u l=0.13u ng=32
+Xse_pr se rbl se_m vddp sg13_lv_pmos w=48u l=0.13u ng=24
 Xse_nr se rbl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xse_nw se window_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xse_inv se se_b vddp vss timing_inv wn=0.6u wp=0.6u

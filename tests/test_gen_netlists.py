@@ -37,9 +37,14 @@ def test_load_copy_holds_the_bitline_estimates():
     print("column_load: capacitors", found)
     ground = f"{gen_netlists.WIRE_BITLINE_FF}f"
     coupling = f"{gen_netlists.WIRE_BITLINE_COUPLING_FF}f"
-    assert found == {"Cwire_bl": ("bl", "vss", ground),
-                     "Cwire_blb": ("blb", "vss", ground),
-                     "Cwire_bl_blb": ("bl", "blb", coupling)}
+    bitline = {name: found.pop(name) for name in ("Cwire_bl", "Cwire_blb", "Cwire_bl_blb")}
+    assert bitline == {"Cwire_bl": ("bl", "vss", ground),
+                       "Cwire_blb": ("blb", "vss", ground),
+                       "Cwire_bl_blb": ("bl", "blb", coupling)}
+    # the rest are the row-wide nets' wire inside the column, one each
+    assert sorted(found) == sorted(f"Cwire_{net}" for net in gen_netlists.COLUMN_NETS)
+    for net in gen_netlists.COLUMN_NETS:
+        assert found[f"Cwire_{net}"] == (net, "vss", f"{gen_netlists.column_wire(net)}f")
     assert gen_netlists.WIRE_BITLINE_FF == pytest.approx(10.5)
     assert gen_netlists.WIRE_BITLINE_COUPLING_FF == pytest.approx(5.0)
 
@@ -50,7 +55,52 @@ def test_load_copy_keeps_the_devices():
     print(f"{len(devices)} instances in the column")
     assert len(devices) == 19
     for line in devices:
+        block = gen_netlists.PERIPHERY.get(line.split()[0])
+        if block:
+            line = line.replace(" vddp ", f" vddp_{block} ")
         assert line in load
+
+
+def test_column_wires_are_read_from_an_extraction(tmp_path):
+    path = tmp_path / "column.spice"
+    path.write_text(".subckt column wl0 se vss\nC1 wl0 vss 1.2f\nC2 se wl0 0.3f\nC3 se vss 17.0f\n.ends\n")
+    totals = gen_netlists.extracted_column_wires(path)
+    print("column wires", totals)
+    assert totals["wl0"] == pytest.approx(1.5)
+    assert totals["se"] == pytest.approx(17.3)
+    assert totals["wl1"] == 0.0
+
+
+def test_unreadable_capacitor_is_refused(tmp_path):
+    path = tmp_path / "column.spice"
+    path.write_text("C1 wl0 vss one_femto\n")
+    with pytest.raises(ValueError):
+        gen_netlists.extracted_column_wires(path)
+
+
+def test_top_level_carries_no_wire_that_the_columns_hold():
+    top = gen_netlists.fusret()
+    for net in gen_netlists.COLUMN_NETS:
+        assert not re.search(rf"^Cwire_{net}\s", top, re.M), net
+
+
+def test_load_copy_feeds_its_periphery_through_ammeters():
+    load = gen_netlists.column_load(COLUMN)
+    for block in gen_netlists.PERIPHERY.values():
+        print(f"column_load: {block} on vddp_{block}")
+        assert f"Vam_{block} vddp vddp_{block} 0" in load
+        assert re.search(rf"^X\S+ .* vddp_{block} .*{block}$", load, re.M)
+    assert not re.search(r"^X(pre|write|sense)\s.*\svddp\s", load, re.M)
+
+
+def test_top_level_ammeters_carry_no_signal():
+    top = gen_netlists.fusret()
+    for block, (rail, node) in gen_netlists.AMMETERS.items():
+        print(f"fusret: ammeter {block} from {rail} to {node}")
+        assert f"Vam_{block} {rail} {node} 0" in top
+        # The block's own node is used by the block and its ammeter alone.
+        users = [line for line in top.splitlines() if re.search(rf"\s{node}(\s|$)", line)]
+        assert len(users) >= 2, users
 
 
 def test_committed_load_copy_is_current():

@@ -1,6 +1,7 @@
 """Tests of the row decoder netlist and testbench generator."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -135,7 +136,56 @@ def test_missing_or_garbled_netlist_fails_the_check(tmp_path, content):
 
 
 def test_word_line_wire_is_the_macro_estimate():
-    print("the decoder bench's word-line wire equals the macro netlist's wl0 wire")
-    macro = (ROOT / "spice/fusret.sp").read_text()
-    wire = re.search(r"^Cwire_wl0 wl0 vss (\S+)f$", macro, re.M | re.I)
-    assert wire and float(wire[1]) == gen_row_decoder.WIRE_WORD_FF
+    print("the decoder bench's word-line wire equals 16 times a load column's wl0 wire")
+    load = (ROOT / "spice/column_load.sp").read_text()
+    wire = re.search(r"^Cwire_wl0 wl0 vss (\S+)f$", load, re.M | re.I)
+    assert wire and gen_row_decoder.WIRE_WORD_FF == pytest.approx(16 * float(wire[1]), abs=0.05)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    gdstk = pytest.importorskip("gdstk")
+    path = tmp_path_factory.mktemp("layout") / "row_decoder.gds"
+    print("drawing the row decoder")
+    subprocess.run([sys.executable, str(ROOT / "layout" / "row_decoder.py"), "-o", str(path)], check=True)
+    library = gdstk.read_gds(str(path))
+    cells = {cell.name: cell for cell in library.cells}
+    assert "row_decoder" in cells
+    return cells["row_decoder"]
+
+
+def pins(cell):
+    """Label text to (layer, x, y) for the labels of the top cell."""
+    return {label.text: (label.layer, label.origin[0], label.origin[1]) for label in cell.labels}
+
+
+def test_every_schematic_port_is_labelled_in_the_top_cell(drawn):
+    ports = re.search(r"^\.subckt row_decoder (.*)$", gen_row_decoder.netlist(), re.M).group(1).split()
+    assert sorted(pins(drawn)) == sorted(ports)
+
+
+def test_word_lines_leave_on_metal3_at_the_cell_rows(drawn):
+    print("checking 16 word-line pins against the cell rows")
+    labels = pins(drawn)
+    metal3 = [p.bounding_box() for p in drawn.polygons if (p.layer, p.datatype) == (30, 0)]
+    for row in range(16):
+        layer, x, y = labels[f"wl{row}"]
+        assert layer == 30 and x < 0
+        assert y == pytest.approx(1.59 * row + 0.795, abs=0.003)
+        assert any(abs(x1) < 1e-6 and y0 < y < y1 for (_, y0), (x1, y1) in metal3)
+
+
+def test_rwl_stays_clear_of_the_column_tie_rails(drawn):
+    layer, _, y = pins(drawn)["rwl"]
+    assert layer == 30
+    for (x0, y0), (x1, y1) in (p.bounding_box() for p in drawn.polygons if (p.layer, p.datatype) == (30, 0)):
+        if x1 > -0.5:
+            assert y1 <= 26.13 - 0.21 or y0 >= 26.97 + 0.21
+
+
+def test_only_word_lines_reach_the_right_edge(drawn):
+    for polygon in drawn.polygons:
+        (_, _), (x1, _) = polygon.bounding_box()
+        if polygon.layer == 30:
+            continue
+        assert x1 <= -0.34 + 1e-6, f"layer {polygon.layer}/{polygon.datatype} reaches x = {x1}"

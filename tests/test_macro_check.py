@@ -36,8 +36,13 @@ DIP_V = 0.060
 SAG_EDGE = 7
 SAG_V = 0.012
 
+WORD_LINES = (0x0, 0x5, 0xA, 0xF)
+WL_RISE_NS = 0.8
+WL_FALL_NS = 2.9
+
 VECTORS = (["v(clk)", "v(ret)", "v(ready)", "v(xdut.vddp)", "v(xdut.vdda)", "i(vdd)", "i(vret)",
             "v(xdut.wl_en)", "v(xdut.se)", "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)"]
+           + [f"v(xdut.wl{word})" for word in WORD_LINES]
            + [f"v(dout{bit})" for bit in range(seq.BITS)])
 
 # first read settles at 53 and 493 ns, ret falls at 11 and 451 ns
@@ -143,6 +148,12 @@ def signals(delays=None, flips=None, idle_high=()):
     waves["v(xdut.se)"] = [pulse(times[index] + SE_ON_NS, times[index] + PULSE_OFF_NS, VDD)
                            for index in reads]
 
+    # raise the addressed word line of every access
+    for word in WORD_LINES:
+        waves[f"v(xdut.wl{word})"] = [[(0.0, 0.0)]] + [
+            pulse(times[index] + WL_RISE_NS, times[index] + WL_FALL_NS, VDD)
+            for index in accepted_edges() if seq.COMMANDS[index]["addr"] == word]
+
     # split the bit-0 bitlines, the low side taking the whole split at se
     bl, blb = list(waves["v(xdut.vddp)"]), list(waves["v(xdut.vddp)"])
     for index, expected in reads.items():
@@ -198,11 +209,29 @@ def cell_rows(flips=(), drops=(), copies=()):
     return rows
 
 
+ENERGY_BLOCKS = {"total": 5e-12, "timing": 0.4e-12, "dout": 0.1e-12}
+
+
+def energy_rows(write_scale=1.0):
+    """Energy rows as the deck echoes them: read window of three cycles, four writes, one idle."""
+    rows = ["kind cycles block joules"]
+    for block, joules in ENERGY_BLOCKS.items():
+        rows.append(f"read {seq.read_cycles()} {block} {joules * seq.read_cycles():.6e}")
+    for number, _ in enumerate(seq.write_windows()):
+        for block, joules in ENERGY_BLOCKS.items():
+            rows.append(f"write 1 {block} {joules * write_scale * (1 + number):.6e}")
+    for _ in seq.idle_windows():
+        for block, joules in ENERGY_BLOCKS.items():
+            rows.append(f"idle 1 {block} {joules / 10:.6e}")
+    return rows
+
+
 def write_run(folder, cells=None, **options):
     print(f"writing a synthetic run to {folder}")
     write_waves(folder, signals(**options))
     (folder / "cells.txt").write_text("\n".join(cells or cell_rows()) + "\n")
     (folder / "supplies.txt").write_text(f"vdd {VDD}\nvret {VRET}\n")
+    (folder / "energy.txt").write_text("\n".join(energy_rows()) + "\n")
 
 
 def run_check(folder):
@@ -243,7 +272,9 @@ def test_sequence_reads_and_wakes():
     assert seq.cell_check_times() == [(2, 49.5), (14, 489.5)]
     assert seq.edge_times()[11:13] == [230.0, 450.0]
     assert seq.active_window() == (70.0, 230.0)
-    assert seq.stop_time() == 570.0
+    assert seq.stop_time() == 590.0
+    assert seq.idle_windows() == [(570.0, 590.0)]
+    assert seq.write_windows() == [(70.0, 90.0), (110.0, 130.0), (150.0, 170.0), (190.0, 210.0)]
 
 
 def test_read_window_holds_reads_only():
@@ -265,6 +296,31 @@ def test_read_energy_follows_the_read_cycles(tmp_path):
     values = figures(run_check(tmp_path))
     assert values["read_pj"] == pytest.approx((VDD * 2 * IVDD + VRET * IVRET) * 20e-9 * 1e12, abs=0.01)
     assert values["active_mw"] == pytest.approx(0.1207, abs=0.0005)
+
+
+def test_word_line_is_timed_from_the_clock_and_from_se(tmp_path):
+    write_run(tmp_path)
+    values = figures(run_check(tmp_path))
+    assert values["clk_to_wl_ns"] == pytest.approx(WL_RISE_NS, abs=0.01)
+    assert values["wl_after_se_ns"] == pytest.approx(WL_FALL_NS - SE_ON_NS, abs=0.01)
+
+
+def test_energy_is_averaged_over_the_cycles_of_each_kind(tmp_path):
+    write_run(tmp_path)
+    values = figures(run_check(tmp_path))
+    assert values["energy_read_total_pj"] == pytest.approx(5.0)
+    assert values["energy_read_timing_pj"] == pytest.approx(0.4)
+    # four writes at 1, 2, 3 and 4 times the block's energy
+    assert values["energy_write_total_pj"] == pytest.approx(5.0 * 2.5)
+    assert values["energy_idle_dout_pj"] == pytest.approx(0.01)
+
+
+def test_energy_row_of_an_unknown_cycle_is_refused(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "energy.txt").write_text("\n".join(energy_rows() + ["sleep 1 total 1e-12"]) + "\n")
+    result = run_check(tmp_path)
+    assert_refused(result)
+    assert "energy.txt" in result.stderr
 
 
 def test_write_with_ret_high_is_ignored():
@@ -397,14 +453,14 @@ def test_dout_high_before_first_read(tmp_path, first):
 
 
 # Refuse output that cannot be judged
-@pytest.mark.parametrize("name", ["waves.txt", "cells.txt", "supplies.txt"])
+@pytest.mark.parametrize("name", ["waves.txt", "cells.txt", "supplies.txt", "energy.txt"])
 def test_missing_file(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
     assert_refused(run_check(tmp_path))
 
 
-@pytest.mark.parametrize("name", ["waves.txt", "cells.txt", "supplies.txt"])
+@pytest.mark.parametrize("name", ["waves.txt", "cells.txt", "supplies.txt", "energy.txt"])
 def test_empty_file(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).write_text("")
@@ -443,7 +499,7 @@ def test_run_stopped_early(tmp_path, stop):
 
 @pytest.mark.parametrize("name", ["v(clk)", "v(ret)", "v(dout15)", "i(vdd)", "i(vret)",
                                   "v(xdut.vddp)", "v(xdut.wl_en)", "v(xdut.se)",
-                                  "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)"])
+                                  "v(xdut.xcol0.bl)", "v(xdut.xcol0.blb)", "v(xdut.wl5)"])
 def test_missing_vector(tmp_path, name):
     write_run(tmp_path)
     write_waves(tmp_path, signals(), drop=name)

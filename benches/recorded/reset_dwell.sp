@@ -24,6 +24,9 @@ fusret reset in retention with the clock stopped
 .include column.sp
 .include column_load.sp
 .include fusret.sp
+
+* rbl's wire: the replica column here is its schematic
+.param rbl_wire = 15.5f
 .include fusret_ctrl.sp
 
 

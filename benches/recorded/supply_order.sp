@@ -25,6 +25,9 @@ fusret power-up from 0 V, supply order
 .include column.sp
 .include column_load.sp
 .include fusret.sp
+
+* rbl's wire: the replica column here is its schematic
+.param rbl_wire = 15.5f
 .include fusret_ctrl.sp
 
 

@@ -1,6 +1,6 @@
 # fusret
 
-fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the configuration and frame statistics of an image-sensor companion chip through sleep: in retention the array is held on a 0.7 V rail with its periphery switched off, and it wakes to full-speed reads within a bounded time. The cell is a hybrid 6T with thick-oxide sg13_hv_pmos pull-ups and thin-oxide sg13_lv_nmos pull-downs and access devices. Each row holds one word, so there is no column mux. A synthesised SystemVerilog sequencer, fusret_ctrl, runs the power states and the access timing. A read's sense enable comes from a replica bitline: a 17th decoder row selects 11 replica cells, and se fires when their bitline has fallen a PMOS threshold, so the read window follows the cell's own discharge at every corner.
+fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the configuration and frame statistics of an image-sensor companion chip through sleep: in retention the array is held on a 0.7 V rail with its periphery switched off, and it wakes to full-speed reads within a bounded time. The cell is a hybrid 6T with thick-oxide sg13_hv_pmos pull-ups and thin-oxide sg13_lv_nmos pull-downs and access devices. Each row holds one word, so there is no column mux. A synthesised SystemVerilog sequencer, fusret_ctrl, runs the power states and the access timing. A read's sense enable comes from a replica bitline: a 17th decoder row selects the 16 replica cells of a column beside bit 15, and se fires when their bitline has fallen a PMOS threshold, so the read window follows the cell's own discharge at every corner. The column, the row decoder with its replica row, the replica column and the timing block are drawn; the power switch and the top level are not yet.
 
 ```
             vdd ──┬──────────────[power_switch]──── vdda (array rail)
@@ -10,13 +10,16 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
  clk ce we ret ─► fusret_ctrl (always on, sg13g2 cells)
  addr din rst_n     │ a[3:0] d[15:0] clk_acc wr  ha_n hr_n hp_n hp2_n iso ready
                     ▼
-       rbl ──► timing ── pre_n wl_en se wr_en ─────────────┐
+       rbl ──► timing* ── pre_n wl_en se wr_en ────────────┐
         ▲           │                                      │
-        │     row_decoder ── wl[15:0] ──► 16 x column:     │   bit 0: drawn column,
-        │           │                      16 bitcell      │   simulated from its
- replica_column ◄── rwl                    precharge ◄─────┤   extraction; bits 1-15:
- (11 of 16 cells                           write_driver ◄──┤   schematic load copies
-  on rwl)                                  sense_amp ◄─────┘ ── q ─► fusret_ctrl ─► dout[15:0]
+        │     row_decoder* ─ wl[15:0] ─► 16 x column*:     │
+        │           │                      16 bitcell      │
+ replica_column* ◄─ rwl                    precharge ◄─────┤
+ (16 cells on rwl)                         write_driver ◄──┤
+                                           sense_amp ◄─────┘ ── q ─► fusret_ctrl ─► dout[15:0]
+
+ * drawn: simulated from its extraction (bit 0 of the columns; bits 1 to 15 are
+   schematic load copies that carry the drawn column's extracted wiring)
 ```
 
 ## Results
@@ -80,7 +83,7 @@ Two commands do all the set-up and work on a fresh machine:
 | command | what it does |
 |---|---|
 | `make macro` | Installs the Python packages, builds the sequencer netlist and the generated netlists, and runs the macro bench at the typical corner. It prints every word read back against what was written, the wake-up time, the access time and the power. |
-| `make test` | Installs, builds, runs the unit tests and the whole `signoff run signoff/fusret.toml`, then prints signoff/pending. CI runs this command through `.ci/run`. |
+| `make test` | Installs, builds, runs the unit tests and `signoff run` of every configuration (the macro's fusret.toml and the drawn blocks' column, row_decoder, replica_column and timing), side by side under one job limit (`JOBS`, all cores by default), prints each verdict, then prints signoff/pending. CI runs this command through `.ci/run`. |
 
 `signoff sim signoff/fusret.toml BENCH --corner CORNER --samples 0` runs one bench at one corner while you work. Other targets:
 
@@ -90,6 +93,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make flow` | fusret_ctrl through the kit's stock OpenROAD flow at a 20 ns clock, slow and fast corners, 5% derate |
 | `make plots` | the datasheet's plots from fresh runs (macro at ss, model and retention at ff, read butterfly, column layout) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
+| `make block-plots` | pictures of the drawn row decoder, replica column and timing block, and the macro floorplan, in doc/plots |
 
 ## Contents
 
@@ -98,11 +102,11 @@ Two commands do all the set-up and work on a fresh machine:
 | spice/ | one subcircuit a block: bitcell, precharge, write_driver, sense_amp, row_decoder (with the replica row), timing, replica_column, power_switch, and the hierarchy column, column_load and fusret |
 | rtl/ | fusret_ctrl.sv, the sequencer |
 | model/ | fusret_model.sv, the real-number model of the array, periphery and rails behind fusret_ctrl |
-| layout/ | column.py, the gdstk script that draws the column |
+| layout/ | gdstk scripts that draw the blocks: column.py, row_decoder.py, replica_column.py and timing.py, with the kit rules, drawing helpers and the bitcell they share in drawing.py |
 | benches/ | ngspice decks: macro, column_read, model_read, read_snm, hold_snm, sense_offset, bitline, decoder, retention; the Icarus testbenches logic_tb, logic_reset_tb and model_tb |
-| scripts/ | sizing tables, netlist and bench generators, the sequencer's synthesis and SPICE typing, the model's characterisation bench (model_bench.py), the stock-flow script (flow_ctrl.py), measurement and plot scripts |
+| scripts/ | sizing tables, netlist and bench generators, the sequencer's synthesis and SPICE typing, the model's characterisation bench (model_bench.py), the stock-flow script (flow_ctrl.py), measurement and plot scripts, the block pictures (plot_block.py), the floorplan (floorplan.py) and the side-by-side sign-off (signoff_all.sh) |
 | tests/ | unit tests of the scripts and the sequencer's Icarus testbench; test inputs in tests/cases/; planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (fusret, column, row_decoder, replica_column, timing), the locked limits and the list of open items |
 | doc/ | datasheet, design review, sizing notes, design failures, recorded runs |
 
 Generated files are committed beside their generators and say so in their first lines: spice/column_load.sp and spice/fusret.sp (scripts/gen_netlists.py), spice/row_decoder.sp (scripts/gen_row_decoder.py), benches/macro.sp, benches/column_read.sp and benches/model_read.sp (scripts/gen_macro_bench.py), benches/bitline.sp and benches/retention.sp (scripts/gen_benches.py). The sequencer netlist is built by `make ctrl` into build/ctrl/ (Yosys writes it as Verilog and JSON, and scripts/verilog_to_spice.py types the JSON into SPICE) and is not committed.
