@@ -1,22 +1,23 @@
 #!/bin/bash
-# Sign-off of every configuration, side by side under one job limit
+# Sign-off of every configuration, side by side
 set -u
 cd "$(dirname "$0")/.."
 
 jobs=${JOBS:-$(nproc)}
-# Give the whole macro's configuration, the longest chain, all but two cores
-# and run the drawn blocks' configurations one after another on the rest.
-if [ "$jobs" -gt 3 ]; then macro_jobs=$((jobs - 2)); else macro_jobs=1; fi
-block_jobs=$((jobs - macro_jobs)); [ "$block_jobs" -ge 1 ] || block_jobs=1
+# The whole macro's configuration, the longest chain, takes every core. The
+# drawn blocks' configurations run one after another beside it on one process
+# at a lower priority, so they take the cores that the macro's DRC, LVS and
+# extraction and the tail of its simulations leave idle. Split in fixed shares,
+# a two-core machine would run the macro's 170 CPU-minutes on one core.
 blocks="column row_decoder replica_column timing"
 logs=build/signoff_logs
 rm -rf "$logs"; mkdir -p "$logs"
 
 # Start the macro first, then the blocks' lane
-echo "signoff_all: fusret on $macro_jobs cores, then $blocks on $block_jobs, side by side"
-( signoff run -j "$macro_jobs" signoff/fusret.toml > "$logs/fusret.log" 2>&1; echo $? > "$logs/fusret.rc" ) &
+echo "signoff_all: fusret on $jobs cores, beside it $blocks one after another on one, side by side"
+( signoff run -j "$jobs" signoff/fusret.toml > "$logs/fusret.log" 2>&1; echo $? > "$logs/fusret.rc" ) &
 ( for name in $blocks; do
-    signoff run -j "$block_jobs" "signoff/$name.toml" > "$logs/$name.log" 2>&1; echo $? > "$logs/$name.rc"
+    nice -n 10 signoff run -j 1 "signoff/$name.toml" > "$logs/$name.log" 2>&1; echo $? > "$logs/$name.rc"
     echo "signoff_all: $name ended: $(tail -n 1 "$logs/$name.log")"
   done ) &
 wait
