@@ -4,11 +4,11 @@ set -u
 cd "$(dirname "$0")/.."
 
 jobs=${JOBS:-$(nproc)}
-# The whole macro's configuration, the longest chain, takes every core. The
-# drawn blocks' configurations run one after another beside it on one process
-# at a lower priority, so they take the cores that the macro's DRC, LVS and
-# extraction and the tail of its simulations leave idle. Split in fixed shares,
-# a two-core machine would run the macro's 170 CPU-minutes on one core.
+# The whole macro's configuration, the longest chain, takes every core, and the
+# drawn blocks' configurations run one after another beside it as one more
+# process, which ends well before the macro. At a lower priority that process
+# got no core until the macro had finished, and in fixed shares a two-core
+# machine would run the macro's 170 CPU-minutes on one core.
 blocks="column row_decoder replica_column timing"
 logs=build/signoff_logs
 rm -rf "$logs"; mkdir -p "$logs"
@@ -17,7 +17,7 @@ rm -rf "$logs"; mkdir -p "$logs"
 echo "signoff_all: fusret on $jobs cores, beside it $blocks one after another on one, side by side"
 ( signoff run -j "$jobs" signoff/fusret.toml > "$logs/fusret.log" 2>&1; echo $? > "$logs/fusret.rc" ) &
 ( for name in $blocks; do
-    nice -n 10 signoff run -j 1 "signoff/$name.toml" > "$logs/$name.log" 2>&1; echo $? > "$logs/$name.rc"
+    signoff run -j 1 "signoff/$name.toml" > "$logs/$name.log" 2>&1; echo $? > "$logs/$name.rc"
     echo "signoff_all: $name ended: $(tail -n 1 "$logs/$name.log")"
   done ) &
 wait
