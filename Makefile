@@ -15,9 +15,9 @@ setup:
 	bash scripts/setup.sh
 
 # Type out the regular netlists and the generated benches
-netlists: spice/column_load.sp spice/fusret.sp
+netlists: spice/column_load.sp spice/fusret.sp spice/sense_amp_loads.sp
 
-spice/column_load.sp spice/fusret.sp: spice/column.sp scripts/gen_netlists.py
+spice/column_load.sp spice/fusret.sp spice/sense_amp_loads.sp &: spice/column.sp spice/sense_amp.sp scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py
 
 benches: benches/macro.sp benches/column_read.sp benches/model_read.sp benches/bitline.sp benches/retention.sp
@@ -25,7 +25,7 @@ benches: benches/macro.sp benches/column_read.sp benches/model_read.sp benches/b
 benches/macro.sp benches/column_read.sp benches/model_read.sp &: scripts/gen_macro_bench.py scripts/macro_sequence.py
 	$(PYTHON) scripts/gen_macro_bench.py
 
-benches/bitline.sp benches/retention.sp: scripts/gen_benches.py
+benches/bitline.sp benches/retention.sp: scripts/gen_benches.py scripts/gen_netlists.py spice/bitcell.sp spice/precharge.sp spice/write_driver.sp spice/sense_amp.sp
 	$(PYTHON) scripts/gen_benches.py
 
 # Device tables for sizing

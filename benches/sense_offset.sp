@@ -4,6 +4,7 @@ sense amplifier offset, binary search with the real se driver
 .include ../spice/sense_amp.sp
 .include ../spice/row_decoder.sp
 .include ../spice/replica_column.sp
+.include ../spice/sense_amp_loads.sp
 
 * circuit of the run, 0 for the recorded access and 1 for the search
 .param replay = 0
@@ -76,25 +77,14 @@ cq q 0 10f
 
 .if (replay == 0)
 
-* the other 15 amplifiers on se
-* Repeated instances, because ngspice can drop an m on a subcircuit of our own.
+* the other 15 amplifiers on se, on one held bitline pair
+* One copy whose every kit device has m=15 (spice/sense_amp_loads.sp, typed from
+* the amplifier's schematic): the 15 move as one, and against 15 instances the
+* recorded access at tt fell from 10.2 to 7.6 s of CPU with se's rise the same to
+* 0.03 ps and kick_mv to 0.01 mV. m stays off the project's own subcircuits.
 vblx blx 0 {vdd}
 vblbx blbx 0 {vdd-0.1}
-xload1 blx blbx se iso ql1 vddp 0 sense_amp
-xload2 blx blbx se iso ql2 vddp 0 sense_amp
-xload3 blx blbx se iso ql3 vddp 0 sense_amp
-xload4 blx blbx se iso ql4 vddp 0 sense_amp
-xload5 blx blbx se iso ql5 vddp 0 sense_amp
-xload6 blx blbx se iso ql6 vddp 0 sense_amp
-xload7 blx blbx se iso ql7 vddp 0 sense_amp
-xload8 blx blbx se iso ql8 vddp 0 sense_amp
-xload9 blx blbx se iso ql9 vddp 0 sense_amp
-xload10 blx blbx se iso ql10 vddp 0 sense_amp
-xload11 blx blbx se iso ql11 vddp 0 sense_amp
-xload12 blx blbx se iso ql12 vddp 0 sense_amp
-xload13 blx blbx se iso ql13 vddp 0 sense_amp
-xload14 blx blbx se iso ql14 vddp 0 sense_amp
-xload15 blx blbx se iso ql15 vddp 0 sense_amp
+xloads blx blbx se iso vddp 0 sense_amp_loads
 
 .endif
 

@@ -341,8 +341,17 @@ read energy rose by 8 to 9% at every corner: the word line falls 0.51 ns after s
 and in that time the low bitline falls on to near 0 V, as it did before, while the replica
 bitline, its row and the se stage are new loads (Design failures, "Read energy that did
 not fall"). The sense amplifier's offset sigma rose from 5.3 to 7.7 mV to 6.6 to 9.5 mV
-with the replayed se edge of the NOR stage; its cause was not traced, and the margin above
-holds it.
+with the replayed se edge of the NOR stage, whose faster rise was then traced as the
+cause (Design failures, "Offset rise with the replica's se edge").
+
+That comparison ran the replica's schematic of eleven cells with se on a 12.1 fF estimate.
+The drawn column's extraction then showed 18.3 fF of se wire in every column, and with
+the decoder, the replica column and the timing block drawn the replica row tracks the
+word line. The macro now has sixteen replica cells and a se stage of twice the width
+(48 and 64 um), its load columns carry the drawn column's extracted wiring, and the
+differential at se lies within DRAWN_RANGE over the corners (means of 30 samples, Results
+at each corner), above the project's 300 mV top at DRAWN_ABOVE (Design failures, "Row-wide
+nets lighter than the drawn column's").
 
 Real-number model
 -----------------
@@ -517,6 +526,152 @@ made the plots here.
    shared edge, inset (b) the sense amplifier's input pair in ABBA units with a dummy at
    each end.
 
+Energy by block
+---------------
+
+The macro's netlist feeds every block through a zero-volt source of its own, an ammeter
+that carries no signal: the timing block, the row decoder, the replica column, bit 0's
+drawn column, the precharge, write driver and sense amplifier of each load column
+(bits 1 to 15), and the power switch's vddp and vdda outputs. The sequencer's share is
+the vdd pin's current less what enters the headers, and the headers' loss is what enters
+the power switch less what leaves it on vddp and vdda. The dout loads' share is the
+charge that the sequencer's output stages push into them from vdd, and the clock input's
+is what the bench's clock buffer spends, which lies outside the macro's supply. Each figure
+is a block's supply energy in one 20 ns cycle at tt, 1.2 V, 25 C: the mean of the three
+back-to-back reads that end the macro bench, of its four accepted writes, and of its one
+clocked idle cycle with ce low (``signoff run signoff/fusret.toml`` of the clean-clone CI,
+macro bench at tt, the decoder, replica column, timing block and bit 0's column from their
+extractions).
+
+.. list-table:: Supply energy a cycle by block, tt (pJ)
+   :header-rows: 1
+
+   * - block
+     - read
+     - write
+     - idle
+   * - sequencer (fusret_ctrl, less its dout loads)
+     - READ_SEQ
+     - WRITE_SEQ
+     - IDLE_SEQ
+   * - dout loads
+     - READ_DOUT
+     - WRITE_DOUT
+     - IDLE_DOUT
+   * - row decoder with the replica row
+     - READ_DEC
+     - WRITE_DEC
+     - IDLE_DEC
+   * - timing block
+     - READ_TIM
+     - WRITE_TIM
+     - IDLE_TIM
+   * - replica column
+     - READ_REP
+     - WRITE_REP
+     - IDLE_REP
+   * - precharge and bitlines, bits 1 to 15
+     - READ_PRE
+     - WRITE_PRE
+     - IDLE_PRE
+   * - sense amplifiers, bits 1 to 15
+     - READ_SA
+     - WRITE_SA
+     - IDLE_SA
+   * - write drivers, bits 1 to 15
+     - READ_WD
+     - WRITE_WD
+     - IDLE_WD
+   * - bit 0's drawn column (precharge, sense amplifier, write driver)
+     - READ_COL0
+     - WRITE_COL0
+     - IDLE_COL0
+   * - array cells (vdda)
+     - READ_ARR
+     - WRITE_ARR
+     - IDLE_ARR
+   * - headers' loss
+     - READ_SW
+     - WRITE_SW
+     - IDLE_SW
+   * - decoupling and what the ammeters do not split
+     - READ_REST
+     - WRITE_REST
+     - IDLE_REST
+   * - total from vdd and vret, measured
+     - READ_TOT
+     - WRITE_TOT
+     - IDLE_TOT
+   * - clock input (the bench's buffer, outside the macro)
+     - READ_CLK
+     - WRITE_CLK
+     - IDLE_CLK
+
+ENERGY_TEXT
+
+Drawn blocks and floorplan
+--------------------------
+
+Four blocks are drawn, each by a short gdstk script under layout/ that reads its device
+sizes from the block's schematic, and each is signed off in a configuration of its own
+that lists it alone: DRC with the kit's deck, LVS of Magic's extraction with netgen, the
+project's own LU.b and wide-metal check, and one row on its extraction.
+
+.. list-table:: Drawn blocks (outlines from their GDS)
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - own row on its extraction
+   * - column (x16)
+     - 5.06 pitch, 82.34 tall
+     - read access at ss, 0 and 85 C, with the column as bit 0 of the macro
+   * - row_decoder
+     - 22.78 x 52.92
+     - word lines wrong over all 16 addresses and the replica row, every corner
+   * - replica_column
+     - 5.06 pitch, 40.34 tall
+     - word line to se at ss, 1.08 V, 85 C inside 0.243 to 0.320 ns
+   * - timing
+     - 31.47 x 22.12
+     - word line to se at ss, 1.08 V, 85 C inside 0.243 to 0.320 ns
+
+The decoder is pitch-matched to the cell rows, two word-line stages for every two rows,
+and each word line leaves on Metal3 at its row's height. The replica column abuts bit 15
+with its pre_n, vddp and vss rails at the column's heights, rwl on a Metal4 strap, and
+rbl leaves at its bottom edge into the timing block, whose se stage (56 fingers) sits next
+to rbl and sets the block's width. The timing block's logic rows fill half of that width.
+
+.. figure:: plots/floorplan.png
+
+   The macro's floorplan from the drawn blocks' GDS outlines (filled) and the blocks not
+   drawn yet (hatched, sized from their schematics): the array and retention headers
+   along the array rail, the periphery header row with the MOS decoupling under the sense
+   amplifiers, and the sequencer's routed block from the stock flow, its 2,244 um2 of
+   cells placed at the flow's 30% utilisation. Made by ``make block-plots``
+   (scripts/floorplan.py).
+
+The estimated outline is 135 x 191 um, 25,800 um2, or 101 um2 a bit. The kit's
+RM_IHPSG13_1P_256x16_c2_bm_bist macro holds 4,096 bits in 28,127 um2 (its Liberty), 6.9 um2
+a bit. fusret spends most of its area on what a 256-bit array cannot share: the sequencer
+with its power states, the headers for the 1,400 um periphery switch, and a sense
+amplifier and write driver on every bitline with no column mux.
+
+.. figure:: plots/row_decoder_layout.png
+
+   The drawn row decoder (build/layout/row_decoder.gds, ``make block-plots``), turned to
+   read along the page: the word-line stages in pairs, the predecoders and the enable gate.
+
+.. figure:: plots/replica_column_layout.png
+
+   The drawn replica column, turned: sixteen replica cells on rwl, the precharge, the
+   write driver's drain load and the sense amplifier's input load.
+
+.. figure:: plots/timing_layout.png
+
+   The drawn timing block: the se stage along the top beside rbl, the enables, and the
+   long-channel delay chain with the precharge release.
+
 What was not run
 ----------------
 
@@ -527,9 +682,10 @@ What was not run
 - The extraction of the column is capacitance only, so the resistance of the periphery
   rails reaches no bench. No noise is simulated in transient, because ngspice devices are
   silent there.
-- Only the column is drawn. The replica column, the timing block, the decoder, the
-  headers and the sequencer are schematics with estimated wire loads, and the top level
-  has no LVS netlist.
+- The column, the decoder, the replica column and the timing block are drawn. The
+  headers and the decoupling are schematics, the sequencer is simulated from its Yosys
+  netlist, the wires between blocks are estimates, and the top level has no layout and no
+  LVS netlist.
 - Retention leakage on the transistors is a sign-off row at ff only. The other corners and
   the temperature sweep of the plot are recorded runs (Recorded runs).
 - The macro bench was not run at the corner crossings with the replica bitline; the

@@ -563,3 +563,63 @@ still settling from power-up: tap3_b goes high only at about 1.9 ns (schematic) 
 (extraction), and wl_en waits for it, so the bench's clk_to_wl_ns reads 1.49 and 1.68 ns at
 ss, 85 C against the settled 1.455 and 1.541 ns. wl_to_se_ns and the differential are not
 affected. Clock-to-word-line times in the recorded runs come from the macro bench.
+
+Drawn decoder too slow for its own bench at ss
+----------------------------------------------
+
+With the word line's load at 32 access gates and 25.4 fF of wire (16 columns of the drawn
+column's 1.59 fF), the drawn decoder failed its function row at ss: 16 deselected word
+lines were still above 0.1 V when their 2 ns step ended. At ss, en reached only 0.96 V
+inside the 0.5 ns wl_en pulse through the NOR's series PMOS, which charge en's 39.5 fF of
+wire and 17 NAND inputs, and on the fall the NAND3's 0.6 um en PMOS and the 1 um
+word-line NMOS left word line 0 above 0.1 V until 2.013 ns. A 2 um wl_en_n pull-down alone
+(the first fix) was not enough. Tried on the extraction with widths scaled one at a time
+(the margin is the step's end less the worst line's 0.1 V crossing, at ss):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - fall margin
+   * - none
+     - -0.014 ns
+   * - NOR pull-up doubled alone
+     - -0.094 ns: en starts its fall from higher and wl_en_n carries more gate
+   * - NAND3 en PMOS doubled
+     - 0.085 ns, but the selected line peaks at 0.97 V
+   * - wl_en_n pull-down doubled
+     - 0.084 ns, selected line at 0.96 V
+   * - word-line NMOS doubled
+     - 0.082 ns
+   * - wl_en inverter doubled
+     - 0.024 ns
+   * - en's wire halved
+     - 0.005 ns
+
+The decoder now has a 1/2 um wl_en inverter, a 3 um wl_en_n pull-down, a 6 + 6 um series
+pull-up drawn on one diffusion, a 1.2 um en PMOS in each NAND3 (two fingers) and a 2 um
+word-line NMOS (two fingers) whose PMOS shares the NAND3's diffusion from a vddp contact,
+so the stage keeps its width and every pin its place. The margin at ss is 0.194 ns, en
+reaches 1.07 V, and the word line's delay is 0.334 ns at tt and 0.543 ns at ss. Drawing the
+second en PMOS finger first widened each stage by 0.51 um and moved the eight bottom pins,
+and a poly pad between two fingers left 0.04 um notches (Gat.b, 51 errors); the pad now
+spans both fingers.
+
+Bitline window shorter than the slowest word line
+-------------------------------------------------
+
+With the drawn decoder, replica column and timing block the bitline bench stopped its
+transient at 4 ns, and at ss, 1.08 V, 85 C two of the 30 samples' read word lines had not
+fallen by then, so their word-line fall time was missing, the read-stability figure of
+those samples could not be taken and the two ss, 85 C rows were left unmeasured in that
+run. The bench now ends at 4.6 ns with its last measurement at 4.5 ns, which holds the
+slowest sample's fall with room; a 30-sample run at ss, 85 C then measured every sample.
+
+Block configurations starved beside the macro's
+-----------------------------------------------
+
+The drawn blocks' configurations first ran beside the macro's at a lower priority on one
+lane. While fusret.toml's runs held every core, that lane got almost no processor time,
+so column_read in column.toml reached its 20-minute limit and failed although it needs
+about 5.5 minutes of CPU. The lane now runs at the same priority as one more process
+beside the macro's jobs, which ends well before the macro's configuration.

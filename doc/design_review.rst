@@ -383,9 +383,9 @@ that coverage is still open. Open items are also listed in signoff/pending.
        after another, so four more drawn blocks would put it past 30 minutes.
      - serious
      - The bitline bench's step limit went from 20 to 40 ps (18.0 to 14.9 s a run at tt);
-       ``make signoff`` runs fusret.toml on all but two cores and the block
-       configurations beside it on the other two (scripts/signoff_all.sh), printing each
-       verdict.
+       ``make signoff`` runs fusret.toml on every core and the block configurations one
+       after another beside it as one more process (scripts/signoff_all.sh), printing
+       each verdict.
      - CI time and CPU-minutes in the closing note; CPU table in Recorded runs.
    * - 46
      - A wire-load table from the whole macro's extraction would count the drawn blocks'

@@ -104,7 +104,7 @@ beyond the replica column's load.
      - 78 s of wall time on three threads (not timed again)
 
 The bitline bench is the largest share of CI with its 180 runs. Its time a run grew from
-13 to 16 s to 17 to 26 s with the replica column, the longer 4 ns window that the read
+13 to 16 s to 17 to 26 s with the replica column, the longer window that the read
 stability check needs, and the DC sweep of the cell's trip point. The decoder bench now
 loads each word line with the 32 access devices of its row and the macro's 12.1 fF wire
 estimate, with the latches left out since a row reaches them only through the access
@@ -761,7 +761,9 @@ column and timing block, extracted column) from 18.0 to 14.9 s of CPU, and moved
 differential at se by 0.3 mV, the word line to se time by 3 ps and the sense charge by
 0.4%, against a differential sigma of about 18 mV over samples. Stopping its transient at
 3.6 ns instead of 4 ns saved nothing measurable, because the tail after the word line's
-fall is quiet, and the 4 ns window keeps the word line's fall at ss inside the run. It
+fall is quiet. The window was then lengthened to 4.6 ns, because at ss, 1.08 V, 85 C two of
+30 samples' word lines fell after 4 ns and their read-stability figure could not be
+measured (Design failures, "Bitline window shorter than the slowest word line"). It
 already saves only the nodes it measures.
 
 The sense_offset bench already saves four nodes, stops its recorded access once q is
@@ -772,3 +774,68 @@ nodes that its cell checks read at two instants, the vectors that its checks and
 energy by block use, and the plotted word lines, from which it now also times the read
 word line; its run grew by one 20 ns idle cycle (3.5%) for the energy table. Every figure
 of the bitline bench in this record's later tables comes from the 40 ps step limit.
+
+Drawn read periphery against its schematics
+-------------------------------------------
+
+Both columns of each cell come from the macro bench at nominal devices on the same design
+(sixteen replica cells, the 48 and 64 um se stage, the load columns with the drawn
+column's wiring), bit 0 from the column's extraction in both. The schematic figures run
+the decoder, the replica column and the timing block from their schematics with 15.5 fF of
+estimated wire on rbl (``signoff sim`` of a copy of signoff/fusret.toml without those
+three layout keys, ``--at rbl_wire=15.5f``, 2026-12-25); the drawn figures are the macro
+bench of the clean-clone CI run with all four blocks extracted. The macro bench times the
+read word line from the clock edge and its fall from se over every read, and gives the
+lowest bit-0 differential at se over its nine reads.
+
+.. list-table:: Drawn read periphery against its schematics, macro bench (schematic / drawn)
+   :header-rows: 1
+
+   * - corner
+     - clock to word line (ns)
+     - word line fall after se (ns)
+     - vddp droop (%)
+     - bit-0 differential at se (mV)
+     - read access (ns)
+   * - tt, 1.2 V, 25 C
+     - 1.229 / 1.309
+     - 0.439 / 0.474
+     - 4.33 / 4.22
+     - 252 / 309
+     - 1.871 / 1.981
+   * - ss, 1.08 V, 0 C
+     - 1.852 / 2.009
+     - 0.712 / 0.792
+     - 4.33 / 4.15
+     - 229 / 286
+     - 2.916 / 3.124
+   * - ff, 1.32 V, 85 C
+     - 0.950 / 0.990
+     - 0.307 / 0.327
+     - 4.65 / 4.56
+     - 269 / 319
+     - 1.402 / 1.459
+   * - sf, 1.08 V, 0 C
+     - 1.505 / 1.604
+     - 0.547 / 0.609
+     - 4.12 / 3.98
+     - 210 / 252
+     - 2.339 / 2.473
+   * - fs, 1.32 V, 85 C
+     - 1.100 / 1.168
+     - 0.379 / 0.403
+     - 4.57 / 4.51
+     - 290 / 357
+     - 1.661 / 1.752
+
+Every figure moved the same way at every corner. The clock-to-word-line time grew by 40 to
+160 ps, most at ss: the timing block's extraction puts 8.8 fF on tap1 and 9.2 fF on
+tap3_b, and the decoder's puts 41.9 fF on en and 31.7 fF on iso, which the schematics did
+not carry. The word line's fall after se grew by 20 to 80 ps along the same enable chain.
+The differential rose by 42 to 68 mV, because on the schematics the replica row had only
+its gates and the row estimate on rwl while the word line carried 25.4 fF of column wire.
+In the bitline bench at tt rwl rose 17 ps ahead of word line 0 with the replica's
+schematic and 4 ps after it with the drawn replica column, whose own rwl strap holds
+15.5 fF, and se came 34 ps later. The vddp droop fell by 0.06 to 0.18 points with se later
+in the sense window; it was not traced further. Read access grew by 60 to 210 ps and stays
+under 3.2 ns at ss.

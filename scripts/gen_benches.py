@@ -81,29 +81,48 @@ def cell_inverter():
     return lines
 
 
-def load_column():
-    """A column reduced to what loads wl, pre_n, se and wr_en.
+def load_columns():
+    """Bits 1 to 15 reduced to what loads wl, pre_n, se, wr_en and iso, as one copy.
 
     Each row keeps the cell's two access devices, with their storage side tied to the
-    rails as a cell holding 1 would hold it, so every word line sees its 32 gates. The
-    periphery blocks are the real ones.
+    rails as a cell holding 1 would hold it, so every word line sees its 32 gates a
+    column, and the periphery blocks are the real ones, typed from their schematics.
+    The 15 load columns sit on the same nodes in the same state, so they are one copy
+    whose every device has m=15 and every wire 15 times its value
+    (gen_netlists.parallel_devices). Against 15 copies this cut a run at tt from
+    21.4 to 10.3 s of CPU at the 20 ps step limit, and with a 10 ps limit both gave
+    the same differential to 0.002 mV and the same wl_to_se to 0.1 ps.
     """
+    copies = BITS - 1
     wl = bus("wl", WORDS)
-    lines = [f".subckt bitline_load_column {wl} pre_n se wr_en iso vdda vddp vss"]
+    lines = [f".subckt bitline_loads {wl} pre_n se wr_en iso vdda vddp vss"]
     for row in range(WORDS):
         for fields in access_devices():
             bitline, node = fields[1], fields[3]
             storage = "vdda" if node == "q" else "vss"
-            lines.append(" ".join([f"{fields[0]}_{row}", bitline, f"wl{row}", storage] + fields[4:]))
+            lines.append(" ".join([f"{fields[0]}_{row}", bitline, f"wl{row}", storage]
+                                  + fields[4:] + [f"m={copies}"]))
+    blocks = {
+        "Xpre": ("precharge", {"bl": "bl", "blb": "blb", "pre_n": "pre_n", "vddp": "vddp"}),
+        "Xwrite": ("write_driver", {"bl": "bl", "blb": "blb", "d": "vss", "wr_en": "wr_en",
+                                    "vddp": "vddp", "vss": "vss"}),
+        "Xsense": ("sense_amp", {"bl": "bl", "blb": "blb", "se": "se", "iso": "iso", "q": "q",
+                                 "vddp": "vddp", "vss": "vss"}),
+    }
+    for instance, (block, connections) in blocks.items():
+        lines.append(f"* {block}, typed from spice/{block}.sp")
+        lines += gen_netlists.parallel_devices(block, instance, connections, copies)
+
+    def wire(value):
+        return f"{round(copies * value, 3)}f"
+
     lines += [
-        "Xpre bl blb pre_n vddp precharge",
-        "Xwrite bl blb vss wr_en vddp vss write_driver",
-        "Xsense bl blb se iso q vddp vss sense_amp",
-        f"Cwire_bl bl vss {gen_netlists.WIRE_BITLINE_FF}f",
-        f"Cwire_blb blb vss {gen_netlists.WIRE_BITLINE_FF}f",
-        f"Cwire_bl_blb bl blb {gen_netlists.WIRE_BITLINE_COUPLING_FF}f",
-        *gen_netlists.column_wire_lines("vss"),
-        ".ends bitline_load_column",
+        f"Cwire_bl bl vss {wire(gen_netlists.WIRE_BITLINE_FF)}",
+        f"Cwire_blb blb vss {wire(gen_netlists.WIRE_BITLINE_FF)}",
+        f"Cwire_bl_blb bl blb {wire(gen_netlists.WIRE_BITLINE_COUPLING_FF)}",
+        *[f"Cwire_{net} {net} vss {wire(gen_netlists.column_wire(net))}"
+          for net in gen_netlists.COLUMN_NETS],
+        ".ends bitline_loads",
     ]
     return lines
 
@@ -153,10 +172,10 @@ def bitline():
         "Xreplica rwl rbl pre_n vddp 0 replica_column",
         "Cwire_rbl rbl 0 {rbl_wire}",
         "",
-        "* bit 0 under test, the other 15 columns as loads on wl, se, pre_n and wr_en",
+        "* bit 0 under test, the other 15 columns as one load on wl, se, pre_n and wr_en",
         "Xcol0 " + wl + f" pre_n se wr_en iso d0 q0 vdda vddp 0 {BIT0_CELL}",
-        *load_column(),
-        *[f"Xload{bit} {wl} pre_n se wr_en iso vdda vddp 0 bitline_load_column" for bit in range(1, BITS)],
+        *load_columns(),
+        f"Xloads {wl} pre_n se wr_en iso vdda vddp 0 bitline_loads",
         "",
         "* the read cell's opposite inverter alone, for its trip point",
         *cell_inverter(),
@@ -176,9 +195,7 @@ def bitline():
     lines += ["", "* stored pattern, precharged bitlines"]
     lines += cell_ic(0, states_bit0, "vdd")
     lines.append(".ic v(xcol0.bl)={vdd} v(xcol0.blb)={vdd} v(rbl)={vdd}")
-    for start in range(1, BITS, 4):
-        lines.append(".ic " + " ".join(f"v(xload{bit}.bl)={{vdd}} v(xload{bit}.blb)={{vdd}}"
-                                       for bit in range(start, min(start + 4, BITS))))
+    lines.append(".ic v(xloads.bl)={vdd} v(xloads.blb)={vdd}")
     lines += [
         "",
         ".option klu method=gear",
@@ -187,12 +204,12 @@ def bitline():
         "set num_threads=1",
         "save v(vddp) v(se) v(wl0) v(wl_en) v(xcol0.bl) v(xcol0.blb) v(q0) v(pre_n) v(rbl) v(rwl) i(vddp) "
         f"v({high_node}) v(trip_in) v(trip_out)",
-        "* A 40 ps step limit against 20 ps cut a run from 18.0 to 14.9 s at tt and moved",
-        "* the differential by 0.3 mV, wl_to_se by 3 ps and the sense charge by 0.4%.",
+        "* A 20 ps step limit: at 40 ps the differential at tt moved by up to 2.7 mV and",
+        "* clk_to_wl by 13 ps against a 10 ps limit; at 20 ps by 2 mV and 6 ps.",
         "* The run ends at 4.6 ns: at ss, 85 C the slowest samples put se 0.4 ns after the",
         "* word line and the word line's fall past 4 ns, while the uic start still holds",
         "* the delay chain, and so wl_en, until about 2 ns.",
-        "tran 20p 4.6n 0 40p uic",
+        "tran 10p 4.6n 0 20p uic",
         "",
         "* differential at sense enable, bit 0 reading 0",
         "meas tran vddp_level find v(vddp) at=0.1n",

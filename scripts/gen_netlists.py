@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the regular netlists: column_load and the fusret top level."""
+"""Type out the regular netlists: column_load, the fusret top level and the load amplifiers."""
 
 import re
 import sys
@@ -125,6 +125,75 @@ def periphery_ammeters(body):
     return re.sub(r"^(\* bitline wire estimates)", "\n".join(ammeters) + "\n\n\\1", body, flags=re.M)
 
 
+# Identical loads on shared nodes
+# Where N copies of a block sit on the same nodes in the same state (the 15 load
+# columns of the bitline bench, the 15 load amplifiers of the offset bench), one copy
+# whose every kit device carries m=N draws N times one copy's current at every
+# instant. The kit's device subcircuits divide each mismatch sigma by sqrt(m), so a
+# sample draws the mean of N devices: the spread of N independent loads summed.
+# m goes on the kit's devices only, never on a subcircuit of the project's.
+def leaf_devices(name):
+    """Ports and device lines (split) of the one subcircuit in spice/NAME.sp."""
+    ports, devices, inside = None, [], False
+    for line in (ROOT / f"spice/{name}.sp").read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            if ports is not None or fields[1] != name:
+                raise ValueError(f"spice/{name}.sp: expected one .subckt {name}")
+            ports, inside = fields[2:], True
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("x") and len(fields) > 5:
+            if any(f.lower().startswith("m=") for f in fields):
+                raise ValueError(f"spice/{name}.sp: {fields[0]} already carries m")
+            devices.append(fields)
+        elif inside:
+            raise ValueError(f"spice/{name}.sp: unreadable line {line!r}")
+    if ports is None or not devices:
+        raise ValueError(f"spice/{name}.sp: no .subckt {name} with devices")
+    return ports, devices
+
+
+def parallel_devices(name, instance, connections, copies):
+    """spice/NAME.sp's devices as COPIES instances on the same nodes, each device m=COPIES.
+
+    connections maps the subcircuit's ports to nodes; its inner nodes become
+    INSTANCE_node, and every device INSTANCE_device, so INSTANCE starts with X.
+    """
+    if not instance.upper().startswith("X"):
+        raise ValueError(f"{instance}: a kit device's instance name starts with X")
+    ports, devices = leaf_devices(name)
+    if set(connections) != set(ports):
+        raise ValueError(f"{name}: ports {ports}, connected {sorted(connections)}")
+    lines = []
+    for fields in devices:
+        nodes = [connections.get(node, f"{instance}_{node}") for node in fields[1:5]]
+        lines.append(" ".join([f"{instance}_{fields[0]}", *nodes, *fields[5:], f"m={copies}"]))
+    return lines
+
+
+def sense_amp_loads():
+    """The 15 load amplifiers that share se, iso and one held bitline pair, as one copy."""
+    copies = BITS - 1
+    ports = {"bl": "bl", "blb": "blb", "se": "se", "iso": "iso", "q": "q",
+             "vddp": "vddp", "vss": "vss"}
+    lines = [
+        "* fusret: the other 15 columns' sense amplifiers on se, as one copy",
+        "* Every device of spice/sense_amp.sp with m=15 on one held bitline pair: the",
+        "* 15 amplifiers share se, iso and their bitline sources, so they move as one,",
+        "* and the kit's device subcircuits draw each mismatch as the mean of 15.",
+        "",
+        ".subckt sense_amp_loads bl blb se iso vddp vss",
+        *parallel_devices("sense_amp", "Xamp", ports, copies),
+        ".ends sense_amp_loads",
+        "",
+    ]
+    return banner("spice/sense_amp.sp") + "\n".join(lines)
+
+
 def decap_lines(ground):
     """The MOS decoupling units on vddp."""
     return [f"Xdecap{i} {ground} vddp {ground} {ground} sg13_lv_nmos w=100u l=1u ng=10"
@@ -203,6 +272,7 @@ def main():
     outputs = {
         "spice/column_load.sp": column_load(column_text),
         "spice/fusret.sp": fusret(),
+        "spice/sense_amp_loads.sp": sense_amp_loads(),
     }
     for name, text in outputs.items():
         print(f"writing {name}")

@@ -132,3 +132,34 @@ def test_load_copy_includes_no_leaf():
     print("column_load: includes", includes(load))
     assert includes(load) == []
     assert "* leaf cells" not in load
+
+
+# Check the loads typed as one copy with m
+def test_parallel_copy_keeps_every_device_of_the_leaf():
+    ports, devices = gen_netlists.leaf_devices("sense_amp")
+    connections = {port: port for port in ports}
+    lines = gen_netlists.parallel_devices("sense_amp", "Xamp", connections, 15)
+    print(f"sense_amp: {len(devices)} devices, {len(lines)} typed with m=15")
+    assert len(lines) == len(devices)
+    for fields, line in zip(devices, lines):
+        typed = line.split()
+        assert typed[0] == f"Xamp_{fields[0]}"
+        assert typed[5:-1] == fields[5:]
+        assert typed[-1] == "m=15"
+        for node, port in zip(typed[1:5], fields[1:5]):
+            assert node == (port if port in ports else f"Xamp_{port}")
+
+
+def test_parallel_copy_refuses_a_wrong_port_map():
+    with pytest.raises(ValueError):
+        gen_netlists.parallel_devices("precharge", "Xpre", {"bl": "bl"}, 15)
+
+
+def test_parallel_copy_refuses_a_name_that_is_no_instance():
+    ports, _ = gen_netlists.leaf_devices("precharge")
+    with pytest.raises(ValueError):
+        gen_netlists.parallel_devices("precharge", "pre", {p: p for p in ports}, 15)
+
+
+def test_committed_load_amplifiers_are_current():
+    assert (ROOT / "spice" / "sense_amp_loads.sp").read_text() == gen_netlists.sense_amp_loads()

@@ -70,9 +70,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-25 05:04 UTC, whose verdict wa
 
 <!-- results:end -->
 
-The goals of the same fusret run, computed by signoff from its rows: bl_margin 12.7 over the five corners and bl_margin_ss_hot 15.1 at ss, 1.08 V, 85 C, each at least 6. The clean-clone CI run that made both tables took 1,656 s on this eight-core machine with nothing else running.
-
-The tables are written by `python3 scripts/results_table.py` from the last runs of both configurations. signoff/column.toml judges the drawn column, the only cell it lists: DRC, LVS, its own rule check and read access with its extraction as bit 0, in a bench that includes the undrawn blocks around the column itself. signoff/fusret.toml holds every row of the specification. Its macro, bitline and retention benches simulate bit 0 from the column's extraction, with the other 15 columns and every other block as schematics with estimated wire loads, and its leaf benches (read and hold SNM, sense offset, decoder) run schematics. signoff reports a row as met on the schematic whenever any block of its netlist is undrawn, so the Netlist column says which view each figure comes from. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row. The fusret datasheet gives the results at each corner.
+The tables are written by `python3 scripts/results_table.py` from the last runs of the five configurations. signoff/fusret.toml holds every row of the specification and the project's macro rows. It lists the four drawn blocks with their layouts, so its macro, bitline and retention benches simulate bit 0's column, the row decoder, the replica column and the timing block from their extractions, and bits 1 to 15 as schematic load copies that carry the drawn column's extracted wiring on every row-wide net. The power switch, the decoupling and the wires between blocks are still estimates, and the sequencer comes from its Yosys netlist, so signoff reports a row as met on the schematic whenever any block of its netlist is undrawn; the Netlist column says which blocks were extracted for each figure. signoff/column.toml, signoff/row_decoder.toml, signoff/replica_column.toml and signoff/timing.toml each list one drawn block alone: DRC, LVS, the project's own LU.b and wide-metal check, and one row on that block's extraction that bit 0's bitline does not set. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row and the blocks not drawn yet. The fusret datasheet gives the results at each corner and the energy by block.
 
 ## Getting started
 
