@@ -755,25 +755,70 @@ bl_margin_ss_hot, which CI computes from its own offset figure).
 Cheaper benches
 ---------------
 
-The three most-run benches were read for work that no figure needs. The bitline bench's
-step limit was the largest lever: 40 ps against 20 ps took a tt run (drawn decoder, replica
-column and timing block, extracted column) from 18.0 to 14.9 s of CPU, and moved the
-differential at se by 0.3 mV, the word line to se time by 3 ps and the sense charge by
-0.4%, against a differential sigma of about 18 mV over samples. Stopping its transient at
-3.6 ns instead of 4 ns saved nothing measurable, because the tail after the word line's
-fall is quiet. The window was then lengthened to 4.6 ns, because at ss, 1.08 V, 85 C two of
-30 samples' word lines fell after 4 ns and their read-stability figure could not be
-measured (Design failures, "Bitline window shorter than the slowest word line"). It
-already saves only the nodes it measures.
+The three most-run benches were read for work that no figure needs. All three already
+saved only the nodes they measure, and stopping the bitline bench's transient at 3.6 ns
+instead of 4 ns saved nothing measurable, because the tail after the word line's fall is
+quiet. Its window was later lengthened to 4.6 ns, because at ss, 1.08 V, 85 C two of 30
+samples' word lines fell after 4 ns and their read-stability figure could not be measured
+(Design failures, "Bitline window shorter than the slowest word line"). The sense_offset
+bench stops its recorded access once q is valid and replays only 0.3 ns before se to twice
+the delay after it.
 
-The sense_offset bench already saves four nodes, stops its recorded access once q is
-valid and replays only 0.3 ns before se to twice the delay after it, and its one repeated
-piece of work, the recorded access with the 15 load amplifiers, differs from sample to
-sample through their mismatch, so it was left as it is. The macro bench saves the 256 cell
-nodes that its cell checks read at two instants, the vectors that its checks and the
-energy by block use, and the plotted word lines, from which it now also times the read
-word line; its run grew by one 20 ns idle cycle (3.5%) for the energy table. Every figure
-of the bitline bench in this record's later tables comes from the 40 ps step limit.
+The repeated work inside a sample was the fifteen load columns of the bitline bench and
+the fifteen load amplifiers of sense_offset's recorded access: identical copies on the
+same row-wide nets, each with its own devices. scripts/gen_netlists.py now types each as
+one copy whose every device carries m=15 (subcircuits bitline_loads in benches/bitline.sp
+and sense_amp_loads in spice/sense_amp_loads.sp); m= sits on the devices and not on a
+subcircuit instance, whose multiplier ngspice does not carry into every device of it. The
+load copies' mismatch, which reaches bit 0 only through the gate charge on the shared nets,
+is then one draw for the fifteen instead of fifteen draws. Measured on 2026-12-25 with the
+drawn decoder, replica column, timing block and bit-0 column (ngspice and ``signoff sim``
+at nominal devices):
+
+.. list-table:: Repeated copies against one copy with m=15
+   :header-rows: 1
+
+   * - bench, corner
+     - fifteen copies
+     - one copy, m=15
+     - figures moved by
+   * - bitline, tt, 10 ps step (ngspice)
+     - differential 296.08 mV, word line to se 0.178884 ns
+     - the same
+     - under 0.002 mV and 0.001 ps
+   * - bitline, tt, 20 ps step (ngspice)
+     - 21.4 s CPU
+     - 10.3 s CPU
+     - 
+   * - bitline, tt (``signoff sim``, whole run)
+     - 22.8 s
+     - 13.1 s
+     - differential 298.06 mV, word line to se 0.180 ns
+   * - sense_offset, tt, recorded access (ngspice)
+     - 10.2 s CPU
+     - 7.6 s CPU
+     - se rise under 0.03 ps, kick 0.01 mV
+   * - sense_offset, tt (``signoff sim``, whole run)
+     - 15.2 s
+     - 9.2 s
+     - kick 359.06 mV
+
+The step limit was the other lever. At 40 ps instead of 20 ps a bitline run with fifteen
+copies took 18.0 against 14.9 s of CPU in one measurement and 21.8 against 21.4 s in
+another, and with one copy 9.1 against 10.3 s. Against a 10 ps reference at tt the 40 ps
+limit moved the differential at se by up to 2.7 mV and clock to word line by 13 ps, the
+20 ps limit by 2 mV and 6 ps. The bench keeps the 20 ps limit, whose clock-to-word-line
+error is half as large, and the one copy pays for it. Every bitline figure of this record's later tables up to the drawn-periphery table
+comes from the 40 ps limit and fifteen copies; the final clean-clone run's from 20 ps and
+one copy.
+
+A sense_offset sample now costs 46 s of CPU over a 6-sample run at ss (7.7 s a sample, one
+thread, ``/usr/bin/time`` around ``signoff sim``), of which about 2.8 s is parsing and
+expanding the netlist, 1.4 s the operating point and the rest the recorded access and the
+replayed decisions; the 5 s budget stays open in signoff/pending. The macro bench saves the
+256 cell nodes that its cell checks read at two instants, the vectors that its checks and
+the energy by block use, and the plotted word lines, from which it also times the read word
+line; its run grew by one 20 ns idle cycle (3.5%) for the energy table.
 
 Drawn read periphery against its schematics
 -------------------------------------------
