@@ -142,17 +142,21 @@ Results at each corner
 ----------------------
 
 The figures below come from the whole sign-off run ``signoff run signoff/fusret.toml`` of
-2026-12-25 that ended at 05:04 UTC on a fresh clone, made by CI's command on the commit
-"sense_offset bench: the macro's wire estimates ...", whose verdict was
-SIGNOFF PASS. The column's own run of the same CI, ``signoff run signoff/column.toml``,
-ended at 04:43 UTC with SIGNOFF PASS and read access 2.82 ns (0 C) and 2.90 ns (85 C) at
-ss on the extracted netlists. The macro, bitline and retention benches simulate bit 0 from
-the drawn column's extraction and every other block as a schematic with estimated wire
-loads. The SNM benches run the bitcell schematic. The corners are tt (1.2 V, 25 C), ss and
-sf (1.08 V, 0 C), ff and fs (1.32 V, 85 C), with vret at 0.70, 0.67 and 0.73 V
-respectively. The README's results tables list every row of the same run.
+2026-12-25 that ended at 12:22 UTC on a fresh clone, made by CI's command on the commit
+"Runs record: the one-copy loads and the step limit ...", whose verdict was SIGNOFF OPEN:
+its one failed row, bl_swing_mean (the mean differential above 300 mV at fs and ff), is an
+open item of signoff/pending. The drawn blocks' own runs of the same CI ended with SIGNOFF
+PASS: column at 12:13 UTC (read access 2.92 ns at 0 C and 2.98 ns at 85 C at ss),
+row_decoder at 12:17, replica_column and timing at 12:18 UTC. The macro, bitline and
+retention benches simulate bit 0's column, the row decoder, the replica column and the
+timing block from their extractions (retention only the column), and the power switch,
+the load columns and the sequencer as schematics with estimated wires between blocks. The
+SNM benches run the bitcell schematic, and sense_offset the amplifier's schematic with the
+recorded se edge of the drawn blocks. The corners are tt (1.2 V, 25 C), ss and sf (1.08 V,
+0 C), ff and fs (1.32 V, 85 C), with vret at 0.70, 0.67 and 0.73 V respectively. The
+README's results tables list every row of the same run.
 
-.. list-table:: Whole sign-off run of 2026-12-25, 05:04 UTC
+.. list-table:: Whole sign-off run of 2026-12-25, 12:22 UTC
    :header-rows: 1
 
    * - figure
@@ -163,40 +167,54 @@ respectively. The README's results tables list every row of the same run.
      - fs
      - limit
    * - read access, clock edge to dout (ns)
-     - 1.82
-     - 2.84 (2.89 at 85 C)
-     - 2.27
-     - 1.35
-     - 1.61
+     - 1.98
+     - 3.12 (3.19 at 85 C)
+     - 2.47
+     - 1.46
+     - 1.75
      - 5
    * - wake-up, ret falling to the first correct read (ns)
-     - 40.84
-     - 41.86
-     - 41.29
-     - 40.37
-     - 40.62
+     - 41.00
+     - 42.15
+     - 41.48
+     - 40.48
+     - 40.77
      - 50
    * - active power, 50 MHz, alternating read and write (mW)
-     - 0.206
-     - 0.161
-     - 0.169
-     - 0.274
-     - 0.255
+     - 0.239
+     - 0.187
+     - 0.196
+     - 0.315
+     - 0.295
      - 0.3 at tt
    * - read energy a cycle (pJ)
-     - 5.02
-     - 3.97 (3.98 at 85 C)
-     - 4.19
-     - 6.66
      - 6.17
+     - 4.85 (4.90 at 85 C)
+     - 5.13
+     - 8.06
+     - 7.57
      -
    * - vddp droop in the sense window (%)
-     - 4.1
+     - 4.2
+     - 4.2 (4.1 at 85 C)
      - 4.0
-     - 3.9
-     - 4.3
-     - 4.3
+     - 4.6
+     - 4.5
      - 5
+   * - clock edge to read word line (ns)
+     - 1.31
+     - 2.01 (2.08 at 85 C)
+     - 1.60
+     - 0.99
+     - 1.17
+     -
+   * - read word line's fall after se (ns)
+     - 0.47
+     - 0.79 (0.78 at 85 C)
+     - 0.61
+     - 0.33
+     - 0.40
+     -
    * - retention leakage a bit at 0.73 V (nA)
      -
      -
@@ -219,46 +237,46 @@ respectively. The README's results tables list every row of the same run.
      - 159
      - 60
    * - bitline differential at se, mean and sigma of 30 samples (mV)
-     - 255, 18.1
-     - 233, 20.1 (225, 17.9 at 85 C)
-     - 212, 17.7
-     - 268, 17.1
-     - 294, 18.0
+     - 295, 19.9
+     - 276, 25.6 (263, 21.5 at 85 C)
+     - 242, 20.6
+     - 305, 15.9
+     - 341, 18.6
      - 200 to 300, 30
    * - word line to se, mean of 30 samples (ns)
-     - 0.148
-     - 0.246 (0.243 at 85 C)
-     - 0.192
-     - 0.105
-     - 0.128
+     - 0.180
+     - 0.310 (0.302 at 85 C)
+     - 0.232
+     - 0.123
+     - 0.155
      -
    * - read stability, lowest of 30 samples (mV)
-     - 692
-     - 599 (606 at 85 C)
-     - 574
-     - 774
-     - 801
+     - 687
+     - 594 (601 at 85 C)
+     - 568
+     - 780
+     - 799
      - 100
    * - sense amplifier offset sigma, 50 samples (mV)
-     - 7.3
-     - 6.6
-     - 6.8
-     - 9.5
-     - 8.9
+     - 7.4
+     - 6.9
+     - 7.0
+     - 8.7
+     - 8.5
      - 10 (budget)
    * - model read access (ns)
-     - 1.771
-     - 2.756
-     - 2.235
-     - 1.336
-     - 1.572
+     - 1.941
+     - 3.035
+     - 2.434
+     - 1.450
+     - 1.731
      -
    * - model wake-up (ns)
-     - 40.77
-     - 41.76
-     - 41.24
-     - 40.34
-     - 40.57
+     - 40.94
+     - 42.04
+     - 41.43
+     - 40.45
+     - 40.73
      - 50
    * - model retention leakage a bit at the corner's vret (nA)
      - 0.0074
@@ -268,24 +286,24 @@ respectively. The README's results tables list every row of the same run.
      - 0.28
      - 2 at ff
 
-Read access, wake-up, power, read energy and droop come from the macro bench, the leakage
-at ff from the retention bench, the SNM from the bitcell schematic, the differential, the
-word-line-to-se time and the read stability from the bitline bench, and the offset from
-the sense_offset bench with the real se driver. The read energy is the supply energy of
-one 20 ns cycle averaged over the macro bench's reads. Read stability is the lowest high
-node of the read cell while its word line is up, above the trip point of the inverter it
-drives, taken from a DC run of that inverter at the same corner. Read SNM is a row at the
-fast-NMOS corners only, where it is worst. The stretch rows retention leakage (0.70 nA
-against 1 nA) and hold SNM at 0.6 V (126 mV at fs, 0 C, against 40 mV) are met. The
-stretch budget of 20 mV on the differential's sigma is missed at ss, 0 C by 0.15 mV and
-stands in signoff/pending.
+Read access, wake-up, power, read energy, droop and the word-line times come from the macro
+bench at nominal devices, the leakage at ff from the retention bench, the SNM from the
+bitcell schematic, the differential, the word-line-to-se time and the read stability from
+the bitline bench, and the offset from the sense_offset bench with the real se driver. The
+read energy is the supply energy of one 20 ns cycle averaged over the macro bench's reads.
+Read stability is the lowest high node of the read cell while its word line is up, above
+the trip point of the inverter it drives, taken from a DC run of that inverter at the same
+corner. Read SNM is a row at the fast-NMOS corners only, where it is worst. The stretch rows
+retention leakage (0.70 nA against 1 nA) and hold SNM at 0.6 V (126 mV at fs, 0 C, against
+40 mV) are met. The stretch budget of 20 mV on the differential's sigma is missed at ss
+(25.6 mV at 0 C, 21.5 mV at 85 C) and sf (20.6 mV) and stands in signoff/pending; the
+project's row of 30 mV is met at every corner.
 
 The bitline margin, (mean - 4.5 sigma of the differential at se) over the sense
-amplifier's offset sigma, is 12.7 against a minimum of 6 in the same run: the lowest mean
-is 212 mV (sf), the largest sigma 20.1 mV (ss), and the largest offset sigma 9.5 mV (ff).
-At the corner crossing ss, 1.08 V, 85 C the project's own goal gives 15.1 from a mean of
-225 mV and a sigma of 17.9 mV. A recorded 300-sample run at that crossing gives a mean of
-224 mV, a sigma of 17.7 mV and a weakest sample of 175 mV (Recorded runs).
+amplifier's offset sigma, is 14.5 against a minimum of 6 in the same run: the lowest mean
+is 242 mV (sf), the largest sigma 25.6 mV (ss), and the largest offset sigma 8.7 mV (ff).
+At the corner crossing ss, 1.08 V, 85 C the project's own goal gives 19.1 from a mean of
+263 mV, a sigma of 21.5 mV and the largest offset sigma.
 
 Sense enable from the replica bitline
 -------------------------------------
@@ -349,9 +367,12 @@ The drawn column's extraction then showed 18.3 fF of se wire in every column, an
 the decoder, the replica column and the timing block drawn the replica row tracks the
 word line. The macro now has sixteen replica cells and a se stage of twice the width
 (48 and 64 um), its load columns carry the drawn column's extracted wiring, and the
-differential at se lies within DRAWN_RANGE over the corners (means of 30 samples, Results
-at each corner), above the project's 300 mV top at DRAWN_ABOVE (Design failures, "Row-wide
-nets lighter than the drawn column's").
+differential at se lies within 242 to 341 mV over the corners (means of 30 samples, Results
+at each corner), above the project's 300 mV top at fs (341 mV) and ff (305 mV) (Design
+failures, "Row-wide nets lighter than the drawn column's"). Its sigma rose to 15.9 to
+25.6 mV: the drawn se stage's timing explains about a tenth of its variance (correlation
+0.28 to 0.39 with the word-line-to-se time over the 30 samples of each corner), and the
+read cell's own current the rest.
 
 Real-number model
 -----------------
@@ -539,7 +560,7 @@ charge that the sequencer's output stages push into them from vdd, and the clock
 is what the bench's clock buffer spends, which lies outside the macro's supply. Each figure
 is a block's supply energy in one 20 ns cycle at tt, 1.2 V, 25 C: the mean of the three
 back-to-back reads that end the macro bench, of its four accepted writes, and of its one
-clocked idle cycle with ce low (``signoff run signoff/fusret.toml`` of the clean-clone CI,
+clocked idle cycle with ce low (``signoff run signoff/fusret.toml`` of the clean-clone CI that ended at 12:22 UTC on 2026-12-25,
 macro bench at tt, the decoder, replica column, timing block and bit 0's column from their
 extractions).
 
@@ -551,63 +572,77 @@ extractions).
      - write
      - idle
    * - sequencer (fusret_ctrl, less its dout loads)
-     - READ_SEQ
-     - WRITE_SEQ
-     - IDLE_SEQ
+     - 0.735
+     - 1.321
+     - 0.087
    * - dout loads
-     - READ_DOUT
-     - WRITE_DOUT
-     - IDLE_DOUT
+     - 0.276
+     - 0.000
+     - 0.000
    * - row decoder with the replica row
-     - READ_DEC
-     - WRITE_DEC
-     - IDLE_DEC
+     - 0.469
+     - 0.472
+     - 0.000
    * - timing block
-     - READ_TIM
-     - WRITE_TIM
-     - IDLE_TIM
+     - 1.199
+     - 0.563
+     - 0.000
    * - replica column
-     - READ_REP
-     - WRITE_REP
-     - IDLE_REP
+     - 0.133
+     - 0.108
+     - 0.000
    * - precharge and bitlines, bits 1 to 15
-     - READ_PRE
-     - WRITE_PRE
-     - IDLE_PRE
+     - 0.459
+     - 0.690
+     - -0.004
    * - sense amplifiers, bits 1 to 15
-     - READ_SA
-     - WRITE_SA
-     - IDLE_SA
+     - 2.536
+     - 0.035
+     - 0.007
    * - write drivers, bits 1 to 15
-     - READ_WD
-     - WRITE_WD
-     - IDLE_WD
+     - 0.000
+     - 0.014
+     - 0.000
    * - bit 0's drawn column (precharge, sense amplifier, write driver)
-     - READ_COL0
-     - WRITE_COL0
-     - IDLE_COL0
+     - 0.262
+     - 0.052
+     - 0.001
    * - array cells (vdda)
-     - READ_ARR
-     - WRITE_ARR
-     - IDLE_ARR
+     - 0.001
+     - 0.035
+     - 0.000
    * - headers' loss
-     - READ_SW
-     - WRITE_SW
-     - IDLE_SW
+     - 0.100
+     - 0.015
+     - 0.000
    * - decoupling and what the ammeters do not split
-     - READ_REST
-     - WRITE_REST
-     - IDLE_REST
+     - -0.006
+     - 0.001
+     - 0.006
    * - total from vdd and vret, measured
-     - READ_TOT
-     - WRITE_TOT
-     - IDLE_TOT
+     - 6.164
+     - 3.305
+     - 0.097
    * - clock input (the bench's buffer, outside the macro)
-     - READ_CLK
-     - WRITE_CLK
-     - IDLE_CLK
+     - 0.068
+     - 0.069
+     - 0.068
 
-ENERGY_TEXT
+The last block row is what the periphery's ammeter measured less the blocks on vddp, so the
+rows add up to the total; it stays under 0.01 pJ. A read costs 6.16 pJ at tt. The sense
+amplifiers of bits 1 to 15 take 2.54 pJ of it (41%), about 0.17 pJ each, and bit 0's drawn
+column another 0.26 pJ: in every read each latch's p nodes, which carry the 12 um input
+pair's drains, and one of its o nodes fall, and the reset devices charge them again to
+vddp while se is low. The timing block takes 1.20 pJ (19%), of which charging se's
+370 fF (293 fF of wire and 16 latch tails) is about 0.53 pJ by C V squared, and the
+sequencer 0.74 pJ with 0.28 pJ more into its dout loads. The precharge and bitlines of
+bits 1 to 15 take only 0.46 pJ (7%): at tt the read word line falls 0.47 ns after se, and
+the low bitline's further fall in that time is a small part of that share. Cutting the word
+line nearer se (Design review, row 42) would save a part of those 7% and was not built;
+the amplifiers' cycle is the largest share and is the next cut (signoff/pending,
+energy_next_cut). A write costs 3.31 pJ, led by the sequencer (1.32 pJ) and the precharge
+that restores the written bitlines (0.69 pJ), and a clocked idle cycle 0.097 pJ, almost
+all of it the sequencer and its clock.
 
 Drawn blocks and floorplan
 --------------------------
@@ -690,8 +725,10 @@ What was not run
   the temperature sweep of the plot are recorded runs (Recorded runs).
 - The macro bench was not run at the corner crossings with the replica bitline; the
   bitline, sense_offset and decoder benches were (Recorded runs, "Corner crossings").
+- The project's row bl_swing_mean is missed at the top (341 mV at fs and 305 mV at ff
+  against 300 mV) and stands in signoff/pending with its attempts.
 - Items that are missed without failing a limit are listed in signoff/pending: the
-  bitline differential's sigma at ss, 0 C (20.15 mV against the 20 mV budget), clock to
-  address at ss (0.67 ns against 0.4 ns), the kickback of the sense amplifier onto the
-  bitline, the CPU time of an offset sample, the read energy that the word line's fall
-  after se sets, and the agreement of the bitline and macro benches within 5 mV.
+  bitline differential's sigma at ss and sf (up to 25.6 mV against the 20 mV budget),
+  clock to address at ss (0.67 ns against 0.4 ns), the kickback of the sense amplifier
+  onto the bitline, the CPU time of an offset sample, the amplifiers' share of the read
+  energy as the next cut, and the agreement of the bitline and macro benches within 5 mV.

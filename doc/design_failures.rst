@@ -424,7 +424,10 @@ spread over the corners. se now carries the 18.3 fF of wire that it has in each 
 column (next note), and its doubled driver raises it in 138 ps at tt and 102 ps at ff, so
 the offset sigma at ff is 9.02 mV over 50 samples with the drawn timing block, replica
 column and decoder (``signoff sim signoff/fusret.toml sense_offset --corner ff --samples
-50``). The sign-off figures at every corner are in the datasheet.
+50``). In the clean-clone CI of 2026-12-25 that ended at 12:22 UTC, with the drawn blocks'
+recorded se edge and 50 samples at each corner, the offset sigma is 7.36 mV at tt, 6.90 mV
+at ss, 7.04 mV at sf, 8.72 mV at ff and 8.52 mV at fs, against the 10 mV budget (the
+datasheet's corner table).
 
 Row-wide nets lighter than the drawn column's
 ---------------------------------------------

@@ -197,8 +197,8 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - The ss stop was traced to se firing onto a nearly full-swing bitline pair, which the
        smaller swing removed. The macro runs at the default tolerance with a 1 ns step
        limit (read access within 24 ps and droop within 0.25 points of reltol 1e-4 at tt),
-       and the offset search was made cheaper (it replays the real driver's recorded se edge; about 7 s a sample against the planned 5 s, which stands open).
-     - CPU time of each bench a run in Recorded runs, and the time that .ci/run prints.
+       and the offset search was made cheaper (it replays the real driver's recorded se edge; 7.1 s a sample in the clean-clone CI against the 5 s budget, which stands open).
+     - CPU time of each configuration in Recorded runs, and the time that .ci/run prints.
    * - 24
      - scripts/macro_check.py skipped a dout bit whose expected edge it did not find, so
        read access could leave bits out unseen.
@@ -335,8 +335,8 @@ that coverage is still open. Open items are also listed in signoff/pending.
        Each drawn block's own configuration runs one row with its cheapest bench at the
        fewest corners that it needs (the bitline bench at ss, 85 C for the replica column
        and the timing block).
-     - CPU time of each bench and each configuration in Recorded runs; CI time in the
-       closing note.
+     - CPU time of each bench and each configuration in Recorded runs, with the CI
+       time and CPU-minutes.
    * - 40
      - The latch's kickback dips the high bitline while the read word line is still up
        after se, and no bench checked that the read cell keeps its data.
@@ -382,11 +382,14 @@ that coverage is still open. Open items are also listed in signoff/pending.
      - CI took 1,709 s on 8 cores and 167 CPU-minutes, and the configurations ran one
        after another, so four more drawn blocks would put it past 30 minutes.
      - serious
-     - The bitline bench's step limit went from 20 to 40 ps (18.0 to 14.9 s a run at tt);
-       ``make signoff`` runs fusret.toml on every core and the block configurations one
-       after another beside it as one more process (scripts/signoff_all.sh), printing
-       each verdict.
-     - CI time and CPU-minutes in the closing note; CPU table in Recorded runs.
+     - The bitline bench's fifteen load columns and sense_offset's fifteen load
+       amplifiers run as one copy with m=15 on every device (a nominal run at tt 22.8 to
+       13.1 s and 15.2 to 9.2 s; the differential moved under 0.002 mV at a 10 ps step),
+       and the bitline bench keeps its 20 ps step limit. ``make signoff`` runs
+       fusret.toml on every core and the block configurations one after another beside
+       it as one more process (scripts/signoff_all.sh), printing each verdict.
+     - CI time and CPU-minutes with the CPU table in Recorded runs (1,229 s and 137
+       CPU-minutes on 8 cores).
    * - 46
      - A wire-load table from the whole macro's extraction would count the drawn blocks'
        own wiring twice, rbl's above all.

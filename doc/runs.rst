@@ -56,59 +56,118 @@ through the coarser sampling of the supply current. The macro and column_read be
 at the default tolerance with a 1 ns step limit. The ss stop that had forced reltol 1e-4
 is traced in Design failures.
 
-CPU time of each bench
-----------------------
+CPU time of each configuration
+------------------------------
 
-Each figure is the CPU time of one run, taken from ``/usr/bin/time`` around ``signoff sim``
-or from the wall time of a many-sample run over the runs it held, on this machine with
-two runs at a time, on 2026-12-25 with se from the replica bitline. Rows marked "not timed
-again" keep the figure of the delay-chain design, whose benches for them did not change
-beyond the replica column's load.
+Every figure below is from the clean-clone CI run of 2026-12-25 that ended at 12:22 UTC
+(``/usr/bin/time -v bash .ci/run`` on this eight-core machine, nothing else of this
+project running): 1,229 s of wall time and 8,070 s of user and 140 s of system time,
+137 CPU-minutes, against 1,709 s and 167 CPU-minutes for the tree before the drawn
+periphery. A run's time is the span between the first and the last file of its folder
+under build/signoff/. ``make signoff`` ran fusret.toml with eight jobs and the drawn
+blocks' configurations one after another beside it, so up to ten runs shared the eight
+cores and a run's span is about a fifth longer than its CPU time (the spans add up to
+about 9,700 s against the 8,210 s of CPU that time measured, set-up, build and unit
+tests included).
 
-.. list-table:: CPU time a run
+.. list-table:: Runs of each configuration in CI (span of a run: mean, and longest)
    :header-rows: 1
 
-   * - bench
-     - runs in CI
-     - CPU time a run
-   * - macro
+   * - configuration
+     - bench or check
+     - runs
+     - span of a run
+     - sum
+   * - fusret
+     - macro
      - 6
-     - 8.2 min (tt, extracted column)
-   * - column_read
-     - 2
-     - 5.5 min (ss, 0 C and 85 C, extracted netlists)
-   * - bitline
-     - 180 (30 samples at the five corners and at ss, 85 C)
-     - 17 to 22 s for a nominal run at the crossings; 18 s a sample over 300 samples at
-       ss, 85 C and 26 s a sample over 120 samples at tt, ss, ff and ss, 85 C
-   * - sense_offset
+     - 475 s (489 s)
+     - 2,848 s
+   * -
+     - bitline
+     - 180
+     - 10.1 s (15 s)
+     - 1,821 s
+   * -
+     - sense_offset
      - 250
-     - about 8 s a sample in a 6-sample run at ss; 8 to 9 s for a nominal run
-   * - read_snm, hold_snm
-     - 120, 600
-     - about 1 s (not timed again)
-   * - retention
-     - 2
-     - 17 s (not timed again)
-   * - decoder
+     - 7.1 s (10 s)
+     - 1,770 s
+   * -
+     - model
      - 5
-     - 34 to 51 s at the crossings, against 133 s with 256 whole cells as its load
-   * - model
-     - 5, and 1 under a fault
-     - 4.3 min at tt with the transistor read
-   * - logic
-     - 1, and 1 under a fault
-     - under a second of CPU for the Icarus runs
-   * - flow
+     - 161 s (310 s at tt, with the transistor read)
+     - 804 s
+   * -
+     - hold_snm, read_snm
+     - 600, 120
+     - 0.6 s, 0.7 s
+     - 418 s
+   * -
+     - decoder
+     - 5
+     - 36 s (39 s)
+     - 179 s
+   * -
+     - flow, retention, logic
+     - 1 each
+     - 55 s, 18 s, under 1 s
+     - 74 s
+   * -
+     - planted faults
+     - 4
+     -
+     - 125 s of wall time on 8 cores
+   * - column
+     - column_read
+     - 2
+     - 642 s, side by side
+     - 1,283 s
+   * -
+     - DRC, LVS, extraction, rules, planted fault
+     -
+     -
+     - 34 s
+   * - row_decoder
+     - decoder
+     - 5
+     - 84 s (103 s)
+     - 418 s
+   * -
+     - DRC, LVS, extraction, rules
+     -
+     -
+     - 54 s
+   * - replica_column
+     - bitline at ss, 85 C
      - 1
-     - 78 s of wall time on three threads (not timed again)
+     - 20 s
+     - 20 s
+   * -
+     - DRC, LVS, extraction, rules
+     -
+     -
+     - 35 s
+   * - timing
+     - bitline at ss, 85 C
+     - 1
+     - 17 s
+     - 17 s
+   * -
+     - DRC, LVS, extraction, rules
+     -
+     -
+     - 43 s
 
-The bitline bench is the largest share of CI with its 180 runs. Its time a run grew from
-13 to 16 s to 17 to 26 s with the replica column, the longer window that the read
-stability check needs, and the DC sweep of the cell's trip point. The decoder bench now
-loads each word line with the 32 access devices of its row and the macro's 12.1 fF wire
-estimate, with the latches left out since a row reaches them only through the access
-gates, and the replica row with the replica column.
+The critical path of fusret.toml is its throughput, not one chain: its spec check took
+1,062 s of wall time on eight cores for about 7,900 s of run spans, and its longest run
+(the macro at ss, 85 C, 489 s) ends well inside it; the planted faults then took 125 s.
+The drawn blocks' lane took about 1,010 s of wall time (column 685 s, whose two
+column_read runs of 642 s are its path, row_decoder 247 s, replica_column 36 s, timing
+44 s) and ended at 12:18 UTC, four minutes before the macro's configuration. The macro,
+bitline and sense_offset benches hold 81% of fusret's run time. The bitline bench's mean
+of 10.1 s a run is the one-copy load columns' (Cheaper benches); with fifteen copies its
+runs took 17 to 26 s.
 
 Corner crossings
 ----------------
@@ -771,7 +830,8 @@ one copy whose every device carries m=15 (subcircuits bitline_loads in benches/b
 and sense_amp_loads in spice/sense_amp_loads.sp); m= sits on the devices and not on a
 subcircuit instance, whose multiplier ngspice does not carry into every device of it. The
 load copies' mismatch, which reaches bit 0 only through the gate charge on the shared nets,
-is then one draw for the fifteen instead of fifteen draws. Measured on 2026-12-25 with the
+is then one draw for the fifteen, whose threshold spread the kit's device subcircuits divide
+by the square root of m, as for the mean of fifteen draws. Measured on 2026-12-25 with the
 drawn decoder, replica column, timing block and bit-0 column (ngspice and ``signoff sim``
 at nominal devices):
 
@@ -803,6 +863,16 @@ at nominal devices):
      - 9.2 s
      - kick 359.06 mV
 
+Under mismatch the one copy was compared sample by sample at ss: the bitline bench with
+fifteen copies at the same 20 ps limit and the same 30 samples at 0 C and at 85 C
+(``signoff sim`` of a copy of the CI's tree with the earlier bench, 2026-12-25) against the
+clean-clone CI's one-copy run. Each sample's differential moved by at most 1.0 mV, and the
+sigma by 0.06 mV (25.69 against 25.63 mV at 0 C, 21.50 against 21.45 mV at 85 C); with
+fifteen copies at 40 ps it was 25.22 and 21.62 mV. The rise of that sigma over the
+schematic periphery's 17 to 20 mV therefore comes from the design as it now stands
+(the drawn blocks, sixteen replica cells, the drawn column's wiring on every row-wide net),
+not from the cheaper bench (signoff/pending, budget_bl_diff_sigma).
+
 The step limit was the other lever. At 40 ps instead of 20 ps a bitline run with fifteen
 copies took 18.0 against 14.9 s of CPU in one measurement and 21.8 against 21.4 s in
 another, and with one copy 9.1 against 10.3 s. Against a 10 ps reference at tt the 40 ps
@@ -829,7 +899,7 @@ column's wiring), bit 0 from the column's extraction in both. The schematic figu
 the decoder, the replica column and the timing block from their schematics with 15.5 fF of
 estimated wire on rbl (``signoff sim`` of a copy of signoff/fusret.toml without those
 three layout keys, ``--at rbl_wire=15.5f``, 2026-12-25); the drawn figures are the macro
-bench of the clean-clone CI run with all four blocks extracted. The macro bench times the
+bench of the clean-clone CI run of 2026-12-25, 12:22 UTC, with all four blocks extracted. The macro bench times the
 read word line from the clock edge and its fall from se over every read, and gives the
 lowest bit-0 differential at se over its nine reads.
 

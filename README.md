@@ -25,52 +25,78 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/column.toml` of 2026-12-25 04:43 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/fusret.toml` of 2026-12-25 12:22 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| clock edge to latched output data, slow corner, 1.08 V, drawn column extracted inside the macro | at most 5 | 2.9003 | ns | ss temp=85 | 2.8197 | 2.9003 | met | extracted column as bit 0, other blocks schematic |
-| N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
-| gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn column (GDS) |
-
-From `signoff run signoff/fusret.toml` of 2026-12-25 05:04 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| clock edge to latched output data, slow corner, 1.08 V, 0 C, with the column extracted | at most 5 | 2.8379 | ns | ss | 2.8379 | 2.8379 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| clock edge to latched output data, slow corner, 1.08 V, 85 C, with the column extracted | at most 5 | 2.8932 | ns | ss temp=85 | 2.8932 | 2.8932 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| retention exit command to the first correct read, stored pattern intact, every corner | at most 50 | 41.861 | ns | ss | 40.373 | 41.861 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| typical, 1.2 V, 50 MHz, alternating read and write | at most 0.3 | 0.20589 | mW | tt | 0.20589 | 0.20589 | met on the schematic | extracted column as bit 0, other blocks schematic |
+| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| clock edge to latched output data, slow corner, 1.08 V, 0 C, with the column extracted | at most 5 | 3.1244 | ns | ss | 3.1244 | 3.1244 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| clock edge to latched output data, slow corner, 1.08 V, 85 C, with the column extracted | at most 5 | 3.1916 | ns | ss temp=85 | 3.1916 | 3.1916 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| retention exit command to the first correct read, stored pattern intact, every corner | at most 50 | 42.151 | ns | ss | 40.478 | 42.151 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| typical, 1.2 V, 50 MHz, alternating read and write | at most 0.3 | 0.23878 | mW | tt | 0.23878 | 0.23878 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
 | read SNM at 1.32 V, fast corners, mean - 3 sigma under mismatch | at least 80 | 106.79 | mV | ff temp=85, 3sigma of 30 samples | 106.79 | 213.58 | met on the schematic | schematic |
 | hold SNM on the retention rail at 0.67 V, every corner, mean - 3 sigma under mismatch | at least 60 | 158.66 | mV | fs temp=0 vret=0.67, 3sigma of 30 samples | 158.66 | 277.58 | met on the schematic | schematic |
-| array-rail current / 256 in retention at 0.73 V, fast corner, 85 C, worst stored pattern | at most 2 | 0.69598 | nA | ff vret=0.73 | 0.69598 | 0.69598 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| real-number model read access against the transistors, typical corner | at most 15 | 2.634 | % | tt | 2.634 | 2.634 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
-| bitline differential at sense enable, mean under mismatch (budget 150 mV; binding through bl_margin) | at least 150 | 212 | mV | sf, mean of 30 samples | 212 | 293.78 | met on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
-| bitline differential at sense enable, sigma under mismatch (budget 20 mV; binding through bl_margin) | at most 20 | 20.148 | mV | ss, sigma of 30 samples | 17.138 | 20.148 | missed on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
-| sense amplifier offset sigma (budget 10 mV; binding through bl_margin) | at most 10 | 9.5277 | mV | ff, sigma of 50 samples | 6.5682 | 9.5277 | met on the schematic (stretch) | schematic |
+| array-rail current / 256 in retention at 0.73 V, fast corner, 85 C, worst stored pattern | at most 2 | 0.69927 | nA | ff vret=0.73 | 0.69927 | 0.69927 | met on the schematic | extracted column (bit 0); leaf cells schematic |
+| real-number model read access against the transistors, typical corner | at most 15 | 1.937 | % | tt | 1.937 | 1.937 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
+| bitline differential at sense enable, mean under mismatch (budget 150 mV; binding through bl_margin) | at least 150 | 241.69 | mV | sf, mean of 30 samples | 241.69 | 341.18 | met on the schematic (stretch) | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| bitline differential at sense enable, sigma under mismatch (budget 20 mV; binding through bl_margin) | at most 20 | 25.628 | mV | ss, sigma of 30 samples | 15.941 | 25.628 | missed on the schematic (stretch) | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| sense amplifier offset sigma (budget 10 mV; binding through bl_margin) | at most 10 | 8.7196 | mV | ff, sigma of 50 samples | 6.9003 | 8.7196 | met on the schematic (stretch) | extracted row decoder, replica column, timing block; leaf cells schematic |
 | self-checking bench of the sequencer around the real-number model | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL and model in Icarus |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL and model in Icarus |
 | routing violations of the sequencer in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | routed sequencer from the stock flow |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.4 | ns | tt | 0.4 | 0.4 | met | routed sequencer from the stock flow |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.241 | ns | tt | 0.241 | 0.241 | met | routed sequencer from the stock flow |
-| stretch: retention leakage per bit at 0.73 V, fast corner, 85 C | at most 1 | 0.69598 | nA | ff vret=0.73 | 0.69598 | 0.69598 | met on the schematic (stretch) | extracted column as bit 0, other blocks schematic |
+| stretch: retention leakage per bit at 0.73 V, fast corner, 85 C | at most 1 | 0.69927 | nA | ff vret=0.73 | 0.69927 | 0.69927 | met on the schematic (stretch) | extracted column (bit 0); leaf cells schematic |
 | stretch: hold SNM at 0.6 V, every corner, mean - 3 sigma under mismatch | at least 40 | 125.77 | mV | fs temp=0 vret=0.6, 3sigma of 30 samples | 125.77 | 246.01 | met on the schematic (stretch) | schematic |
-| word lines wrong over all 16 addresses, with wl_en low and with iso high, every corner | at most 0 | 0 | word lines | tt | 0 | 0 | met on the schematic | schematic |
-| lowest vddp from wl_en rising to q valid, below vdd, every read, every corner | at most 5 | 4.3318 | % | ff | 3.8967 | 4.3318 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.028192 | mV | ff | 0.0030447 | 0.028192 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| bitline differential at sense enable from the replica bitline, mean of 30 samples, every corner | at least 200, at most 300 | 293.78 | mV | fs, mean of 30 samples | 212 | 293.78 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| bitline differential at sense enable from the replica bitline, sigma of 30 samples, every corner | at most 30 | 20.148 | mV | ss, sigma of 30 samples | 17.138 | 20.148 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| bitline differential at sense enable, mean of 30 samples, ss, 1.08 V, 85 C | at least 200, at most 300 | 224.64 | mV | ss temp=85, mean of 30 samples | 224.64 | 224.64 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| bitline differential at sense enable, sigma of 30 samples, ss, 1.08 V, 85 C | at most 30 | 17.937 | mV | ss temp=85, sigma of 30 samples | 17.937 | 17.937 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| lowest high node of the read cell while its word line is up, above the opposite inverter's trip point, every sample, every corner | at least 100 | 574.26 | mV | sf sample 18 | 574.26 | 863.87 | met on the schematic | extracted column as bit 0, other blocks schematic |
-| retention leakage a bit from the model, fast corner, 85 C, 0.73 V | at most 2 | 0.71785 | nA | ff | 0.71785 | 0.71785 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
-| wake-up from the model, ret falling 1 ns after an edge, every corner | at most 50 | 41.756 | ns | ss | 40.336 | 41.756 | met on the schematic | model, from block runs with the extracted column; its transistor read as macro |
+| word lines wrong over all 16 addresses, with wl_en low and with iso high, every corner | at most 0 | 0 | word lines | tt | 0 | 0 | met on the schematic | extracted row decoder; leaf cells schematic |
+| lowest vddp from wl_en rising to q valid, below vdd, every read, every corner | at most 5 | 4.5582 | % | ff | 3.9798 | 4.5582 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.029684 | mV | ff | 0.0031419 | 0.029684 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| bitline differential at sense enable from the replica bitline, mean of 30 samples, every corner | at least 200, at most 300 | 341.18 | mV | fs, mean of 30 samples | 241.69 | 341.18 | missed on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| bitline differential at sense enable from the replica bitline, sigma of 30 samples, every corner | at most 30 | 25.628 | mV | ss, sigma of 30 samples | 15.941 | 25.628 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| bitline differential at sense enable, mean of 30 samples, ss, 1.08 V, 85 C | at least 200, at most 300 | 263.09 | mV | ss temp=85, mean of 30 samples | 263.09 | 263.09 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| bitline differential at sense enable, sigma of 30 samples, ss, 1.08 V, 85 C | at most 30 | 21.451 | mV | ss temp=85, sigma of 30 samples | 21.451 | 21.451 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| lowest high node of the read cell while its word line is up, above the opposite inverter's trip point, every sample, every corner | at least 100 | 568.44 | mV | sf sample 16 | 568.44 | 852.27 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| retention leakage a bit from the model, fast corner, 85 C, 0.73 V | at most 2 | 0.71785 | nA | ff | 0.71785 | 0.71785 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
+| wake-up from the model, ret falling 1 ns after an edge, every corner | at most 50 | 42.035 | ns | ss | 40.45 | 42.035 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
+
+From `signoff run signoff/column.toml` of 2026-12-25 12:13 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| clock edge to latched output data, slow corner, 1.08 V, drawn column extracted inside the macro | at most 5 | 2.9805 | ns | ss temp=85 | 2.9197 | 2.9805 | met | extracted column (bit 0); the rest schematic |
+| N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
+| gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
+
+From `signoff run signoff/row_decoder.toml` of 2026-12-25 12:17 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| word lines and rwl wrong over all 16 addresses, with wl_en low and with iso high, drawn decoder extracted, every corner | at most 0 | 0 | word lines | tt | 0 | 0 | met | extracted row decoder; leaf cells schematic |
+| N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened decoder | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
+| gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened decoder | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
+
+From `signoff run signoff/replica_column.toml` of 2026-12-25 12:18 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| word line to se at ss, 1.08 V, 85 C, inside the window that holds the mean bitline differential at se to 200 to 300 mV (the schematics give 0.256 ns and 219 mV there, 200 mV at 0.240 ns, and the differential rises about 1.1 mV/ps) | at least 0.243, at most 0.32 | 0.31099 | ns | ss temp=85 | 0.31099 | 0.31099 | met | extracted replica column; the rest schematic |
+| N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened replica column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
+| gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened replica column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
+
+From `signoff run signoff/timing.toml` of 2026-12-25 12:18 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| word line to se at ss, 1.08 V, 85 C, inside the window that keeps the mean bitline differential at se within 200 to 300 mV (the schematics give 0.256 ns and 219 mV there, 200 mV at 0.240 ns, and the differential rises about 1.1 mV/ps) | at least 0.243, at most 0.32 | 0.24634 | ns | ss rbl_wire=15.5f temp=85 | 0.24634 | 0.24634 | met | extracted timing block; the rest schematic |
+| N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened timing block | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
+| gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened timing block | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 
 <!-- results:end -->
 
-The tables are written by `python3 scripts/results_table.py` from the last runs of the five configurations. signoff/fusret.toml holds every row of the specification and the project's macro rows. It lists the four drawn blocks with their layouts, so its macro, bitline and retention benches simulate bit 0's column, the row decoder, the replica column and the timing block from their extractions, and bits 1 to 15 as schematic load copies that carry the drawn column's extracted wiring on every row-wide net. The power switch, the decoupling and the wires between blocks are still estimates, and the sequencer comes from its Yosys netlist, so signoff reports a row as met on the schematic whenever any block of its netlist is undrawn; the Netlist column says which blocks were extracted for each figure. signoff/column.toml, signoff/row_decoder.toml, signoff/replica_column.toml and signoff/timing.toml each list one drawn block alone: DRC, LVS, the project's own LU.b and wide-metal check, and one row on that block's extraction that bit 0's bitline does not set. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row and the blocks not drawn yet. The fusret datasheet gives the results at each corner and the energy by block.
+The goals of the same fusret run, computed by signoff from its rows: bl_margin 14.5 over the five corners and bl_margin_ss_hot 19.1 at ss, 1.08 V, 85 C, each at least 6. Its one failed row, bl_swing_mean, stands in signoff/pending: the mean bitline differential at se is 305 mV at ff and 341 mV at fs against the project's 300 mV top. The clean-clone CI run that made the tables took 1,229 s on this eight-core machine with nothing else of the project running, and 137 CPU-minutes (user and system time).
+
+The tables are written by `python3 scripts/results_table.py` from the last runs of the five configurations. signoff/fusret.toml holds every row of the specification and the project's macro rows. It lists the four drawn blocks with their layouts, so its macro, bitline and retention benches simulate bit 0's column, the row decoder, the replica column and the timing block from their extractions, and bits 1 to 15 as schematic load copies that carry the drawn column's extracted wiring on every row-wide net (in the bitline bench one copy whose every device carries m=15). The power switch, the decoupling and the wires between blocks are still estimates, and the sequencer comes from its Yosys netlist, so signoff reports a row as met on the schematic whenever any block of its netlist is undrawn; the Netlist column says which blocks were extracted for each figure. signoff/column.toml, signoff/row_decoder.toml, signoff/replica_column.toml and signoff/timing.toml each list one drawn block alone: DRC, LVS, the project's own LU.b and wide-metal check, and one row on that block's extraction that bit 0's bitline does not set. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row and the blocks not drawn yet. The fusret datasheet gives the results at each corner and the energy by block.
 
 ## Getting started
 
@@ -107,4 +133,4 @@ Two commands do all the set-up and work on a fresh machine:
 | signoff/ | the sign-off configurations (fusret, column, row_decoder, replica_column, timing), the locked limits and the list of open items |
 | doc/ | datasheet, design review, sizing notes, design failures, recorded runs |
 
-Generated files are committed beside their generators and say so in their first lines: spice/column_load.sp and spice/fusret.sp (scripts/gen_netlists.py), spice/row_decoder.sp (scripts/gen_row_decoder.py), benches/macro.sp, benches/column_read.sp and benches/model_read.sp (scripts/gen_macro_bench.py), benches/bitline.sp and benches/retention.sp (scripts/gen_benches.py). The sequencer netlist is built by `make ctrl` into build/ctrl/ (Yosys writes it as Verilog and JSON, and scripts/verilog_to_spice.py types the JSON into SPICE) and is not committed.
+Generated files are committed beside their generators and say so in their first lines: spice/column_load.sp, spice/fusret.sp and spice/sense_amp_loads.sp (scripts/gen_netlists.py), spice/row_decoder.sp (scripts/gen_row_decoder.py), benches/macro.sp, benches/column_read.sp and benches/model_read.sp (scripts/gen_macro_bench.py), benches/bitline.sp and benches/retention.sp (scripts/gen_benches.py). The sequencer netlist is built by `make ctrl` into build/ctrl/ (Yosys writes it as Verilog and JSON, and scripts/verilog_to_spice.py types the JSON into SPICE) and is not committed.
