@@ -1,7 +1,5 @@
 # fusret column layout
 
-import argparse
-from pathlib import Path
 
 import gdstk
 
@@ -564,9 +562,7 @@ def build(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the fusret column.")
-    parser.add_argument("-o", "--output", type=Path, default=ROOT / "build" / "layout" / "column.gds")
-    build(parser.parse_args().output)
+    command_line(build, "column", "the fusret column")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 # fusret layout: kit rules, drawing helpers and the bitcell
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -499,3 +500,8 @@ class Strip:
         self.c.rect("metal1", low, y - pitch_of(length), high, y + pitch_of(length))
 
 
+def command_line(build, name, what):
+    """Draw a block with build(path) into the GDS file named by -o, build/layout/NAME.gds by default."""
+    parser = argparse.ArgumentParser(description=f"Draw {what}.")
+    parser.add_argument("-o", "--output", type=Path, default=ROOT / "build" / "layout" / f"{name}.gds")
+    build(parser.parse_args().output)

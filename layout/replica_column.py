@@ -1,7 +1,5 @@
 # fusret replica column layout
 
-import argparse
-from pathlib import Path
 
 import gdstk
 
@@ -308,9 +306,7 @@ def build(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the fusret replica column.")
-    parser.add_argument("-o", "--output", type=Path, default=ROOT / "build" / "layout" / "replica_column.gds")
-    build(parser.parse_args().output)
+    command_line(build, "replica_column", "the fusret replica column")
 
 
 if __name__ == "__main__":

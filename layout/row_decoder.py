@@ -1,7 +1,5 @@
 # fusret row decoder layout
 
-import argparse
-from pathlib import Path
 
 import gdstk
 
@@ -652,9 +650,7 @@ def build(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the fusret row decoder.")
-    parser.add_argument("-o", "--output", type=Path, default=ROOT / "build" / "layout" / "row_decoder.gds")
-    build(parser.parse_args().output)
+    command_line(build, "row_decoder", "the fusret row decoder")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 # fusret timing block layout
 
-import argparse
 import math
-from pathlib import Path
 
 import gdstk
 
@@ -629,9 +627,7 @@ def build(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the fusret timing block.")
-    parser.add_argument("-o", "--output", type=Path, default=ROOT / "build" / "layout" / "timing.gds")
-    build(parser.parse_args().output)
+    command_line(build, "timing", "the fusret timing block")
 
 
 if __name__ == "__main__":

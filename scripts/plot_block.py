@@ -1,19 +1,17 @@
 #!/usr/bin/env python3
 """Drawn block picture"""
 
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plot_layout import LAYER_PROPERTIES, render  # noqa: E402
+from plot_layout import kit_view, open_cell, render  # noqa: E402
 
 # Pixels a micrometre: a 0.13 um gate is about five pixels wide
 SCALE = 40
@@ -29,23 +27,7 @@ def fail(message):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw a block's layout with the kit's layer colours.")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("cell")
-    parser.add_argument("png", type=Path)
-    parser.add_argument("--layers", type=Path, default=LAYER_PROPERTIES, help="KLayout layer properties file")
-    arguments = parser.parse_args()
-
-    # Refuse a missing file or cell
-    if not arguments.gds.is_file():
-        fail(f"{arguments.gds} is missing; make layout draws it")
-    if not arguments.layers.is_file():
-        fail(f"layer properties {arguments.layers} are missing; check PDK_ROOT")
-    layout = db.Layout()
-    layout.read(str(arguments.gds))
-    cell = layout.cell(arguments.cell)
-    if cell is None:
-        fail(f"{arguments.gds} has no cell {arguments.cell}")
+    arguments, layout, cell = open_cell("Draw a block's layout with the kit's layer colours.", fail)
 
     # Turn a tall block on its side so that it reads along the page
     whole = cell.dbbox()
@@ -60,13 +42,7 @@ def main():
           f"{scale:.0f} pixels a micrometre")
 
     # Render with the kit's layer colours
-    view = lay.LayoutView()
-    view.set_config("background-color", "#000000")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.select_cell(cell.cell_index(), view.show_layout(layout, False))
-    view.load_layer_props(str(arguments.layers))
-    view.max_hier()
+    view = kit_view(layout, cell, arguments.layers)
     image = render(view, box, scale)
 
     # Frame it with a title and a micrometre scale

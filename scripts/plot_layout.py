@@ -116,6 +116,18 @@ def show_devices(view):
         layers.next()
 
 
+def kit_view(layout, cell, layers):
+    """A view of the cell, its whole hierarchy, in the kit's layer colours on black."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#000000")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.select_cell(cell.cell_index(), view.show_layout(layout, False))
+    view.load_layer_props(str(layers))
+    view.max_hier()
+    return view
+
+
 def render(view, box, scale):
     width, height = round(box.width() * scale), round(box.height() * scale)
     pixels = view.get_pixels_with_options(width, height, 0, 1, 0, box)
@@ -130,8 +142,9 @@ def place(figure, size, left, top, width, height, title, title_gap):
                             width / figure_width, height / figure_height))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the column layout with insets of two bitcells and the input pair.")
+def open_cell(description, stop=fail):
+    """Read the command line (gds, cell, png, --layers) and the named cell of the layout."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("gds", type=Path)
     parser.add_argument("cell")
     parser.add_argument("png", type=Path)
@@ -140,14 +153,19 @@ def main():
 
     # Refuse a missing file or cell
     if not arguments.gds.is_file():
-        fail(f"{arguments.gds} is missing; make layout draws it")
+        stop(f"{arguments.gds} is missing; make layout draws it")
     if not arguments.layers.is_file():
-        fail(f"layer properties {arguments.layers} are missing; check PDK_ROOT")
+        stop(f"layer properties {arguments.layers} are missing; check PDK_ROOT")
     layout = db.Layout()
     layout.read(str(arguments.gds))
     cell = layout.cell(arguments.cell)
     if cell is None:
-        fail(f"{arguments.gds} has no cell {arguments.cell}")
+        stop(f"{arguments.gds} has no cell {arguments.cell}")
+    return arguments, layout, cell
+
+
+def main():
+    arguments, layout, cell = open_cell("Draw the column layout with insets of two bitcells and the input pair.")
 
     # Find the inset regions
     rows = bitcell_rows(layout, cell)
@@ -166,13 +184,7 @@ def main():
     gates = [(turn * centre, net) for centre, net in gates]
 
     # Render with the kit's layer colours
-    view = lay.LayoutView()
-    view.set_config("background-color", "#000000")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.select_cell(cell.cell_index(), view.show_layout(layout, False))
-    view.load_layer_props(str(arguments.layers))
-    view.max_hier()
+    view = kit_view(layout, cell, arguments.layers)
     boxes = {"overview": whole, "bitcells": bitcells, "pair": pair}
     boxes = {name: box.enlarged(MARGIN, MARGIN) for name, box in boxes.items()}
     images = {"overview": render(view, boxes["overview"], OVERVIEW_SCALE)}
