@@ -82,7 +82,7 @@ def input_levels():
 
 def energy_lines():
     """Energy of each block's supply over the read, write and idle cycles, into energy.txt."""
-    loads = [bit for bit in range(1, seq.BITS)]
+    loads = range(1, seq.BITS)
     vddp, vdda = "v(xdut.vddp)", "v(xdut.vdda)"
     power = {
         "total": "v(vdd) * -i(vdd) + v(vret) * -i(vret)",

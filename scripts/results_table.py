@@ -15,10 +15,10 @@ END = "<!-- results:end -->"
 # Blocks that a bench instantiates (besides leaf cells), to say which came from
 # an extraction in the configuration that ran it
 BENCH_BLOCKS = {
-    "macro": ["column", "row_decoder", "replica_column", "timing"],
-    "column_read": ["column", "row_decoder", "replica_column", "timing"],
+    "macro": ["column", "row_decoder", "replica_column", "timing", "power_switch", "sequencer"],
+    "column_read": ["column", "row_decoder", "replica_column", "timing", "power_switch", "sequencer"],
     "bitline": ["column", "row_decoder", "replica_column", "timing"],
-    "retention": ["column"],
+    "retention": ["column", "power_switch"],
     "sense_offset": ["row_decoder", "replica_column", "timing"],
     "decoder": ["row_decoder"],
     "read_snm": [],
@@ -57,11 +57,6 @@ def load(config):
             rows[row["about"]] = row["figure"].split(".")[0]
         drawn |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
     return rows, drawn
-
-
-def spec_rows(config):
-    """The [[spec]] rows of a configuration and the files it includes, by their about text."""
-    return load(config)[0]
 
 
 def netlist(bench, drawn):

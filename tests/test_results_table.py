@@ -24,6 +24,13 @@ def test_a_block_configuration_says_the_rest_is_schematic():
     assert text == "extracted timing block; the rest schematic"
 
 
+def test_an_undrawn_block_of_the_bench_leaves_the_rest_schematic():
+    text = results_table.netlist("macro", {"column", "row_decoder", "replica_column", "timing"})
+    print(text)
+    assert text == ("extracted column (bit 0), row decoder, replica column, timing block; "
+                    "the rest schematic")
+
+
 def test_a_bench_with_no_drawn_block_is_schematic():
     assert results_table.netlist("read_snm", {"column"}) == "schematic"
 

@@ -29,15 +29,15 @@ From `signoff run signoff/fusret.toml` of 2026-12-25 13:06 UTC, whose verdict wa
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
-| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
-| clock edge to latched output data, slow corner, 1.08 V, 0 C, with the column extracted | at most 5 | 3.1244 | ns | ss | 3.1244 | 3.1244 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
-| clock edge to latched output data, slow corner, 1.08 V, 85 C, with the column extracted | at most 5 | 3.1916 | ns | ss temp=85 | 3.1916 | 3.1916 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
-| retention exit command to the first correct read, stored pattern intact, every corner | at most 50 | 42.151 | ns | ss | 40.478 | 42.151 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
-| typical, 1.2 V, 50 MHz, alternating read and write | at most 0.3 | 0.23878 | mW | tt | 0.23878 | 0.23878 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
+| bits read wrong by the whole macro (write, read, retention, wake-up, read-back), every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
+| clock edge to latched output data, slow corner, 1.08 V, 0 C, with the column extracted | at most 5 | 3.1244 | ns | ss | 3.1244 | 3.1244 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
+| clock edge to latched output data, slow corner, 1.08 V, 85 C, with the column extracted | at most 5 | 3.1916 | ns | ss temp=85 | 3.1916 | 3.1916 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
+| retention exit command to the first correct read, stored pattern intact, every corner | at most 50 | 42.151 | ns | ss | 40.478 | 42.151 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
+| typical, 1.2 V, 50 MHz, alternating read and write | at most 0.3 | 0.23878 | mW | tt | 0.23878 | 0.23878 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
 | read SNM at 1.32 V, fast corners, mean - 3 sigma under mismatch | at least 80 | 106.79 | mV | ff temp=85, 3sigma of 30 samples | 106.79 | 213.58 | met on the schematic | schematic |
 | hold SNM on the retention rail at 0.67 V, every corner, mean - 3 sigma under mismatch | at least 60 | 158.66 | mV | fs temp=0 vret=0.67, 3sigma of 30 samples | 158.66 | 277.58 | met on the schematic | schematic |
-| array-rail current / 256 in retention at 0.73 V, fast corner, 85 C, worst stored pattern | at most 2 | 0.69927 | nA | ff vret=0.73 | 0.69927 | 0.69927 | met on the schematic | extracted column (bit 0); leaf cells schematic |
+| array-rail current / 256 in retention at 0.73 V, fast corner, 85 C, worst stored pattern | at most 2 | 0.69927 | nA | ff vret=0.73 | 0.69927 | 0.69927 | met on the schematic | extracted column (bit 0); the rest schematic |
 | real-number model read access against the transistors, typical corner | at most 15 | 1.937 | % | tt | 1.937 | 1.937 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
 | bitline differential at sense enable, mean under mismatch (budget 150 mV; binding through bl_margin) | at least 150 | 241.69 | mV | sf, mean of 30 samples | 241.69 | 341.18 | met on the schematic (stretch) | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
 | bitline differential at sense enable, sigma under mismatch (budget 20 mV; binding through bl_margin) | at most 20 | 25.628 | mV | ss, sigma of 30 samples | 15.941 | 25.628 | missed on the schematic (stretch) | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
@@ -47,11 +47,11 @@ From `signoff run signoff/fusret.toml` of 2026-12-25 13:06 UTC, whose verdict wa
 | routing violations of the sequencer in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | routed sequencer from the stock flow |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.4 | ns | tt | 0.4 | 0.4 | met | routed sequencer from the stock flow |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.241 | ns | tt | 0.241 | 0.241 | met | routed sequencer from the stock flow |
-| stretch: retention leakage per bit at 0.73 V, fast corner, 85 C | at most 1 | 0.69927 | nA | ff vret=0.73 | 0.69927 | 0.69927 | met on the schematic (stretch) | extracted column (bit 0); leaf cells schematic |
+| stretch: retention leakage per bit at 0.73 V, fast corner, 85 C | at most 1 | 0.69927 | nA | ff vret=0.73 | 0.69927 | 0.69927 | met on the schematic (stretch) | extracted column (bit 0); the rest schematic |
 | stretch: hold SNM at 0.6 V, every corner, mean - 3 sigma under mismatch | at least 40 | 125.77 | mV | fs temp=0 vret=0.6, 3sigma of 30 samples | 125.77 | 246.01 | met on the schematic (stretch) | schematic |
 | word lines wrong over all 16 addresses, with wl_en low and with iso high, every corner | at most 0 | 0 | word lines | tt | 0 | 0 | met on the schematic | extracted row decoder; leaf cells schematic |
-| lowest vddp from wl_en rising to q valid, below vdd, every read, every corner | at most 5 | 4.5582 | % | ff | 3.9798 | 4.5582 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
-| vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.029684 | mV | ff | 0.0031419 | 0.029684 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
+| lowest vddp from wl_en rising to q valid, below vdd, every read, every corner | at most 5 | 4.5582 | % | ff | 3.9798 | 4.5582 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
+| vddp below vdd at the clock edge after each access, every corner | at most 10 | 0.029684 | mV | ff | 0.0031419 | 0.029684 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; the rest schematic |
 | bitline differential at sense enable from the replica bitline, mean of 30 samples, every corner | at least 200, at most 300 | 341.18 | mV | fs, mean of 30 samples | 241.69 | 341.18 | missed on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
 | bitline differential at sense enable from the replica bitline, sigma of 30 samples, every corner | at most 30 | 25.628 | mV | ss, sigma of 30 samples | 15.941 | 25.628 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
 | bitline differential at sense enable, mean of 30 samples, ss, 1.08 V, 85 C | at least 200, at most 300 | 263.09 | mV | ss temp=85, mean of 30 samples | 263.09 | 263.09 | met on the schematic | extracted column (bit 0), row decoder, replica column, timing block; leaf cells schematic |
