@@ -147,9 +147,9 @@ The figures below come from the whole sign-off run ``signoff run signoff/fusret.
 its one failed row, bl_swing_mean (the mean differential above 300 mV at fs and ff), is an
 open item of signoff/pending. The drawn blocks' own runs of the same CI ended with SIGNOFF
 PASS: column at 12:13 UTC (read access 2.92 ns at 0 C and 2.98 ns at 85 C at ss),
-row_decoder at 12:17, replica_column and timing at 12:18 UTC. The last clean-clone CI, on
-the commit "Layout scripts share their command line ...", whose drawings compare equal,
-ended at 13:06 UTC with the same verdicts and the same value in every row. The macro, bitline and
+row_decoder at 12:17, replica_column and timing at 12:18 UTC. Two later clean-clone runs,
+on commits whose drawings compare equal, ended at 13:06 and 13:33 UTC with the same
+verdicts and the same value in every row. The macro, bitline and
 retention benches simulate bit 0's column, the row decoder, the replica column and the
 timing block from their extractions (retention only the column), and the power switch,
 the load columns and the sequencer as schematics with estimated wires between blocks. The

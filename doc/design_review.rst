@@ -388,8 +388,9 @@ that coverage is still open. Open items are also listed in signoff/pending.
        and the bitline bench keeps its 20 ps step limit. ``make signoff`` runs
        fusret.toml on every core and the block configurations one after another beside
        it as one more process (scripts/signoff_all.sh), printing each verdict.
-     - CI time and CPU-minutes with the CPU table in Recorded runs (1,229 and 1,211 s,
-       137 and 135 CPU-minutes on 8 cores, in the last two clean-clone runs).
+     - CI time and CPU-minutes with the CPU table in Recorded runs (1,229, 1,211 and
+       1,264 s, 137, 135 and 138 CPU-minutes on 8 cores, in the last three clean-clone
+       runs).
    * - 46
      - A wire-load table from the whole macro's extraction would count the drawn blocks'
        own wiring twice, rbl's above all.

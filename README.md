@@ -25,7 +25,7 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/fusret.toml` of 2026-12-25 13:06 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/fusret.toml` of 2026-12-25 13:33 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-25 13:06 UTC, whose verdict wa
 | retention leakage a bit from the model, fast corner, 85 C, 0.73 V | at most 2 | 0.71785 | nA | ff | 0.71785 | 0.71785 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
 | wake-up from the model, ret falling 1 ns after an edge, every corner | at most 50 | 42.035 | ns | ss | 40.45 | 42.035 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
 
-From `signoff run signoff/column.toml` of 2026-12-25 12:58 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/column.toml` of 2026-12-25 13:25 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ From `signoff run signoff/column.toml` of 2026-12-25 12:58 UTC, whose verdict wa
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 
-From `signoff run signoff/row_decoder.toml` of 2026-12-25 13:01 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/row_decoder.toml` of 2026-12-25 13:28 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ From `signoff run signoff/row_decoder.toml` of 2026-12-25 13:01 UTC, whose verdi
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened decoder | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened decoder | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 
-From `signoff run signoff/replica_column.toml` of 2026-12-25 13:01 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/replica_column.toml` of 2026-12-25 13:29 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ From `signoff run signoff/replica_column.toml` of 2026-12-25 13:01 UTC, whose ve
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened replica column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened replica column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 
-From `signoff run signoff/timing.toml` of 2026-12-25 13:02 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/timing.toml` of 2026-12-25 13:29 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ From `signoff run signoff/timing.toml` of 2026-12-25 13:02 UTC, whose verdict wa
 
 <!-- results:end -->
 
-The goals of the same fusret run, computed by signoff from its rows: bl_margin 14.5 over the five corners and bl_margin_ss_hot 19.1 at ss, 1.08 V, 85 C, each at least 6. Its one failed row, bl_swing_mean, stands in signoff/pending: the mean bitline differential at se is 305 mV at ff and 341 mV at fs against the project's 300 mV top. The clean-clone CI run that made the tables took 1,211 s on this eight-core machine with nothing else of the project running, and 135 CPU-minutes (user and system time); the run before it, on the commit before, gave the same figure in every row.
+The goals of the same fusret run, computed by signoff from its rows: bl_margin 14.5 over the five corners and bl_margin_ss_hot 19.1 at ss, 1.08 V, 85 C, each at least 6. Its one failed row, bl_swing_mean, stands in signoff/pending: the mean bitline differential at se is 305 mV at ff and 341 mV at fs against the project's 300 mV top. The clean-clone CI run that made the tables took 1,264 s on this eight-core machine with nothing else of the project running, and 138 CPU-minutes (user and system time); the two runs before it, on earlier commits whose netlists and drawings were the same, gave the same figure in every row.
 
 The tables are written by `python3 scripts/results_table.py` from the last runs of the five configurations. signoff/fusret.toml holds every row of the specification and the project's macro rows. It lists the four drawn blocks with their layouts, so its macro, bitline and retention benches simulate bit 0's column, the row decoder, the replica column and the timing block from their extractions, and bits 1 to 15 as schematic load copies that carry the drawn column's extracted wiring on every row-wide net (in the bitline bench one copy whose every device carries m=15). The power switch, the decoupling and the wires between blocks are still estimates, and the sequencer comes from its Yosys netlist, so signoff reports a row as met on the schematic whenever any block of its netlist is undrawn; the Netlist column says which blocks were extracted for each figure. signoff/column.toml, signoff/row_decoder.toml, signoff/replica_column.toml and signoff/timing.toml each list one drawn block alone: DRC, LVS, the project's own LU.b and wide-metal check, and one row on that block's extraction that bit 0's bitline does not set. The model bench characterises the blocks at each corner, runs the real-number model in Icarus and, at tt, one transistor read of the whole macro. The logic bench runs the RTL around the model, and the flow bench routes the sequencer in the stock OpenROAD flow. signoff/pending lists every open item, including the budgets and corner crossings that gate no row and the blocks not drawn yet. The fusret datasheet gives the results at each corner and the energy by block.
 
