@@ -25,7 +25,8 @@ Pins
      - clock, 50 MHz nominal, rising edge active
    * - rst_n
      - in
-     - asynchronous reset of fusret_ctrl into retention, active low
+     - asynchronous reset of fusret_ctrl into retention, active low; never within the clock
+       period after an edge that accepts a write (Power states)
    * - ce, we
      - in
      - access request and write select, sampled at the rising edge
@@ -67,9 +68,9 @@ is not used, and 20 ns (50 MHz) is the period at which every figure below was ta
    * - input hold after the sampling edge
      - 1 ns
    * - read access, clock edge to dout
-     - 5 ns at most (2.89 ns worst, below)
+     - 5 ns at most (3.19 ns worst, below)
    * - wake-up, ret falling 1 ns after an edge to the first correct dout
-     - 50 ns at most (41.9 ns worst, below)
+     - 50 ns at most (42.15 ns worst, below)
 
 Operation
 ---------
@@ -77,7 +78,7 @@ Operation
 An access is accepted at a rising edge that samples ce = 1 and ret = 0 while ready is 1.
 The address and data registers load at that edge and the access runs self-timed from it.
 Precharge is released and the word line rises once the address is decoded. Together with
-it, a 17th decoder row raises the replica word line, on which 11 replica cells discharge a
+it, a 17th decoder row raises the replica word line, on which 16 replica cells discharge a
 replica bitline as a column's cell discharges its bitline. Sense enable rises once the
 replica bitline has fallen about 0.4 V, through a single NOR stage, so the read window
 follows the cell's own current at every corner. The read word line falls at sense enable,
@@ -127,8 +128,10 @@ then the remaining 1400 um) to limit the inrush, and raises ready. The next risi
 lowers iso and already accepts an access. With ret falling 1 ns after an edge, the first
 read therefore starts two edges later.
 
-rst_n puts the power request into retention. A reset never floats vdda, never turns both
-array-rail headers on and never loses data. After reset the macro wakes on the first edge
+rst_n puts the power request into retention. A reset never floats vdda and never turns both
+array-rail headers on. A reset that falls while a write is running can overwrite word 0 and
+corrupt the word being written, so keep rst_n high from a rising edge that accepts a write
+until the next rising edge. After reset the macro wakes on the first edge
 that samples ret = 0. The array content at power-up is undefined.
 
 Supply order

@@ -428,3 +428,9 @@ that coverage is still open. Open items are also listed in signoff/pending.
        Liberty and its configuration of kind models are not built yet.
      - Lock check of every configuration; the Liberty stays open in signoff/pending
        (review_liberty).
+   * - 50
+     - rst_n falling within a period after an edge that accepts a write moves the decoded
+       row under the write pulse and overwrites word 0.
+     - serious
+     - The datasheet forbids it (Pins, Power states); the logic is unchanged.
+     - None in this project.
