@@ -65,7 +65,9 @@ project running): 1,229 s of wall time and 8,070 s of user and 140 s of system t
 137 CPU-minutes, against 1,709 s and 167 CPU-minutes for the tree before the drawn
 periphery. Two later clean-clone runs, on commits whose drawings compare equal, took
 1,211 s and 135 CPU-minutes (7,956 s user, 136 s system) and 1,264 s and 138 CPU-minutes
-(8,105 s user, 149 s system), and gave the same values. A run's time is the span between the first and the last file of its folder
+(8,105 s user, 149 s system), and gave the same values. A fourth, on a commit that changed
+only the datasheet and the design review, took 1,449 s and 160 CPU-minutes (9,456 s user,
+149 s system) and gave the same value in every row of the results tables. A run's time is the span between the first and the last file of its folder
 under build/signoff/. ``make signoff`` ran fusret.toml with eight jobs and the drawn
 blocks' configurations one after another beside it, so up to ten runs shared the eight
 cores and a run's span is about a fifth longer than its CPU time (the spans add up to

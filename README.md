@@ -25,7 +25,7 @@ fusret is a 16-word by 16-bit SRAM hard macro on IHP SG13G2. It keeps the config
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/fusret.toml` of 2026-12-25 13:33 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/fusret.toml` of 2026-12-25 23:00 UTC, whose verdict was SIGNOFF OPEN: every failure is an open item of signoff/pending. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ From `signoff run signoff/fusret.toml` of 2026-12-25 13:33 UTC, whose verdict wa
 | retention leakage a bit from the model, fast corner, 85 C, 0.73 V | at most 2 | 0.71785 | nA | ff | 0.71785 | 0.71785 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
 | wake-up from the model, ret falling 1 ns after an edge, every corner | at most 50 | 42.035 | ns | ss | 40.45 | 42.035 | met on the schematic | model, from block runs with the drawn blocks extracted; its transistor read as macro |
 
-From `signoff run signoff/column.toml` of 2026-12-25 13:25 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/column.toml` of 2026-12-25 22:50 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ From `signoff run signoff/column.toml` of 2026-12-25 13:25 UTC, whose verdict wa
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 
-From `signoff run signoff/row_decoder.toml` of 2026-12-25 13:28 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/row_decoder.toml` of 2026-12-25 22:54 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ From `signoff run signoff/row_decoder.toml` of 2026-12-25 13:28 UTC, whose verdi
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened decoder | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened decoder | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 
-From `signoff run signoff/replica_column.toml` of 2026-12-25 13:29 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/replica_column.toml` of 2026-12-25 22:54 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ From `signoff run signoff/replica_column.toml` of 2026-12-25 13:29 UTC, whose ve
 | N+ areas in the substrate with any part farther than 20 um from a substrate tie (LU.b), own measurement on the flattened replica column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 | gaps narrower than the wide-line spacing on Metal1 to Metal5 and TopMetal2, own measurement on the flattened replica column | at most 0 | 0 | violations | tt | 0 | 0 | met | drawn block (GDS) |
 
-From `signoff run signoff/timing.toml` of 2026-12-25 13:29 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
+From `signoff run signoff/timing.toml` of 2026-12-25 22:55 UTC, whose verdict was SIGNOFF PASS: every check passed. Netlist says where each figure comes from, and Where gives the corner, temperature and mismatch samples of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
